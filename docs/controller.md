@@ -1,0 +1,70 @@
+# witness-therm controller (rtl/wt_ctrl.sv)
+
+Ports: clk rst_n sel cmp vld -> clk_cmp cal en85 en105 tr[4:0] trs flag ready, 1.2 V logic.
+sel = 0 selects the 85 C tap, sel = 1 the 105 C tap. Clock 10 kHz: one cycle is 100 us.
+
+## Timing
+A cycle starts at a rising edge of clk. clk_cmp = clk AND dec_en: high in the first half of every
+cycle after the first one out of reset, while the comparator evaluates; only the decisions
+of the search and trip cycles are used. An earlier form clocked the comparator in the
+decision cycles only: its uneven load on the core made the first trip decision after the
+quiet cycles 12 and 13 differ from the next ones near the trip (design note 61). Every flip-flop changes on the falling
+edge of clk, where cmp and vld are sampled; the settings of cycle n+1 (trim, cal, taps,
+dec_en) are in place half a cycle (50 us) before cycle n+1 evaluates, and dec_en never
+changes while clk is high, so clk_cmp cannot glitch.
+
+Reset: rst_n asserts asynchronously (all outputs safe at once, clk_cmp low) and is released
+through two flip-flops on the falling edge. SEL passes a two-flop synchroniser.
+
+## Cycle table (cyc counts from the start of a calibration)
+
+| cycle | cal | taps | clk_cmp | action at the falling edge |
+|---|---|---|---|---|
+| 0-5 | 1 | off | pulse (unused) | VREF settles |
+| 6 | 1 | off | pulse | d0 = cmp at code 0; trs = !d0; bit 4 set |
+| 7-11 | 1 | off | pulse | bit 11-cyc kept if cmp = d0, else cleared; next bit set |
+| 12 | 0 | selected on | pulse (unused) | inp moves to the tap (half-unit trim on through calb) |
+| 13 | 0 | on | pulse (unused) | inp settles |
+| 14 ... 2^14-1 | 0 | on | pulse | FLAG = cmp, READY = 1 (valid decisions only) |
+| 2^14 = 0 | 1 | off | pulse (unused) | periodic recalibration: READY and FLAG held |
+
+## Safe states
+- FLAG and READY are 0 from reset until a calibration has finished with vld on every decision.
+- A decision without vld (search, trip or recalibration) restarts at cycle 0 with FLAG and
+  READY 0 and the trim cleared.
+- A SEL change (after the synchroniser, within two cycles) clears FLAG and READY. During cycles
+  0-11 the new setting is kept for cycle 12; from cycle 12 on the tap switches at once and
+  the count goes back to cycle 13 (one settle cycle); the first valid decision on the new tap
+  sets FLAG and READY. The decision in flight when the change arrives is discarded.
+- en85 and en105 are one-hot and both 0 while cal = 1. Each comes from its own flip-flop, as
+  cal does; at cycle 12 and at a recalibration they change on the same edge, so they may
+  overlap by one gate delay (tens of ps), far below the level shifters' own skew.
+
+Registers: 31 flip-flops (reset 2, SEL 2, selected tap 1, cycle counter 14, trim 6, cal 1,
+taps 2, dec_en 1, FLAG 1, READY 1).
+
+## Builds (scripts/build_ctrl.sh)
+- build/ctrl/wt_ctrl.vvp: the RTL for d_cosim (under a generated top, note 40).
+- build/ctrl/wt_ctrl_cells.v and .spice: yosys (read_slang), synth, dfflibmap and abc on
+  sg13g2_stdcell_typ_1p20V_25C.lib, then scripts/verilog_to_spice.py. Synthesis result
+  (build/ctrl/wt_ctrl_cells.stat): 158 cells, 31 sg13g2_dfrbpq_1, area 2740 um^2.
+- top/wt_ctrl_cosim.spice: d_cosim with adc bridges (threshold vddl/2) on the inputs and dac
+  bridges with 20 ns edges into sg13g2_buf_1 (clk_cmp: sg13g2_buf_2) on vddl.
+
+## Runs and results
+| run | what | result |
+|---|---|---|
+| tests/test_rtl.py::test_rtl_bench | tests/rtl/tb_wt_ctrl.sv on the RTL, Icarus 13 | failures = 0, unknown_outputs = 0, PASS |
+| tests/test_rtl.py::test_gate_level_bench | same bench on build/ctrl/wt_ctrl_cells.v with the kit's Verilog models, zero delay (-gno-specify) | failures = 0, unknown_outputs = 0, PASS |
+| tests/test_rtl.py::test_planted_slip_fails | trs not inverted | bench fails |
+| 15 hand mutants of the RTL (build/ctrl/mut.py, not kept) | inverted keep, sign, no restart, SEL keeps READY, extra decision, ungated clock, no settle, FLAG not held, no reset value, tap in cal, one sync flop, trim kept over recal, 2^13 period, rising-edge sampling | 14 caught; the 15th (READY without dec) is equivalent |
+| tests/test_cosim.py::test_rtl_cosim | tests/cases/ctrl_cosim_smoke.sp, plain ngspice 45, tt, 27 C, vddl 1.2 V, RTL behind kit buffers | code 01011, trs 0, cal off and en85 on in cycle 12, READY and FLAG 1 at 1750 us |
+| tests/test_cosim.py::test_cells | same deck with wt_ctrl_cells as transistors | NOT MET: timestep too small (note 41), strict xfail |
+
+The bench's scenarios: power-up reset; offsets +7.3, -12.6, +4.9, +1.2, -20.2 and +40
+steps (saturates at 31); SEL changes while running, in a calibration, in the settle cycles,
+a SEL pulse, and in a periodic recalibration; a missing vld in a trip decision, in the
+search and in a periodic recalibration; reset asserted while clk_cmp is high; the periodic
+recalibration seen after 16364 cycles from the bench's start of waiting, READY and FLAG held
+through it; a comparator that never decides (READY stays 0 for 100 cycles).
+No figure here comes from a transistor run of the cells; no timing (STA) has been run.

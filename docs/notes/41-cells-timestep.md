@@ -1,0 +1,24 @@
+# 41: the cell netlist stops with "timestep too small" (open)
+
+**Seen:** the synthesised netlist of kit cells (wt_ctrl_cells, 158 instances) in plain
+ngspice 45 with the project's options (reltol=1e-4 method=gear) and the host's sources
+(clock and reset through 1 kOhm, 100 to 200 ns edges) stops at a clock or reset edge:
+"Timestep too small ... trouble with node clk" or "... node vddl", at 30 us to 300 us.
+
+**Reduced:** one sg13g2_inv_1 and one sg13g2_dfrbpq_1 toggling, clock through 1 kOhm, tran 200n:
+stops at 150 us with reltol=1e-4 method=gear; runs with method=gear at the default reltol,
+with a 10 ns maximum step, with the clock source at 1 Ohm, with `.options klu`, or with
+chgtol=1e-16. abstol=1e-10 runs but the flip-flop misses edges: not a fix. On the whole netlist
+klu, trtol=1 and a 1 pF decoupling capacitor on vddl each still stopped; chgtol=1e-16 ran
+more than 11 minutes without finishing 1.8 ms and was stopped.
+
+**Status:** not fixed. tests/test_cosim.py::test_cells is a strict xfail naming this note.
+The supply bench, which runs this netlist at the project's options, will meet it: a smaller
+maximum step in that bench, or a solver option for it, has to be found first.
+
+**Later.** With first-order gear (`method=gear maxord=1`, note 60) the reduced case (one
+sg13g2_dfrbpq_1 and an inverter, clock through 1 kOhm) runs to 1 ms. The supply bench with
+the whole IP and wt_ctrl_cells then stops at 200 us, 'trouble with xtop.xcore.xq1a' (the
+core's Q1) at a clock edge (signoff sim ... supply --corner typ, build/sim-lead-supply):
+the supply rows stay unmeasured and pending. The whole circuit with the controller's RTL
+in d_cosim runs through the same edges with the same options.
