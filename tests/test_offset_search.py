@@ -55,7 +55,7 @@ def test_read_decision_bandgap_off_fails():
 
 
 def test_nodeset_from_last_point():
-    ns = o.last_point_nodeset(read_case("settle_small.raw"))
+    ns = o.last_point_nodeset(read_case("settle_small_ascii_raw.txt"))
     lines = ns.splitlines()
     assert ".nodeset v(vb)=1.02292" in lines          # last point, not the first
     assert ".nodeset v(xcmp.p)=2.2" in lines
@@ -65,7 +65,7 @@ def test_nodeset_from_last_point():
 
 def test_nodeset_truncated_raw_fails():
     with pytest.raises(o.BenchError):
-        o.last_point_nodeset(read_case("settle_truncated.raw"))
+        o.last_point_nodeset(read_case("settle_truncated_ascii_raw.txt"))
 
 
 def test_bandgap_ic_keeps_only_bandgap_nets():
