@@ -26,12 +26,23 @@ pending:
 	@cat signoff/pending
 	@echo "----"
 
+# Every configuration at once, each into its own log (printed whole when all have ended):
+# the small ones fill the cores while the main one's long runs finish.
 signoff: build
-	@for config in $(CONFIGS); do \
-	  echo "[make] signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
-	@$(call timed,signoff run done)
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "[make] signoff run $$config (log build/logs/$$name.log)"; \
+	  signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  if wait $$pid; then result=0; else result=$$?; status=1; fi; \
+	  echo "[make] ---- signoff run $$name (exit $$result) ----"; cat build/logs/$$name.log; \
+	done; \
+	$(call timed,signoff run done); \
+	exit $$status
 
 trip: build
 	signoff sim signoff/witness_therm.toml trip --corner typ --out build/sim-trip

@@ -50,7 +50,8 @@ cw_inn inn 0 3f
 .save v(vb) v(e) v(c1) v(c2) v(xcore.e2) v(t85) v(t105) v(inp) v(inn) i(vdd)
 
 .control
-* 0..125 C in 1 C steps (the sweep of .dc temp 0 125 1), done as 126 start-ups. Newton
+* 0..125 C in 5 C steps (the sweep of .dc temp 0 125 5), done as 26 start-ups (the
+* specification's fine sweeps are the model's; design note 62). Newton
 * from zero, gmin and source stepping land on non-solutions on this circuit (nodes of nA
 * and fA: a saturated state with VB near 1.6 V that violates KCL through the Miller
 * network's resistor), and a transient operating point with the supply switched on in
@@ -58,24 +59,25 @@ cw_inn inn 0 3f
 * therefore a 3 ms transient from all-zero nodes with the supply ramped up in 10 us:
 * the start-up brings the core up every time, and the figures are the last time point
 * (VB moves by under 1 uV over its last 20 us). Under trapezoidal integration 7 to 21
-* of the 126 start-ups stopped on 'timestep too small' between 13 and 19 us, where VB
+* of 126 start-ups (a 1 C grid) stopped on 'timestep too small' between 13 and 19 us, where VB
 * overshoots and Q1 briefly saturates; the configuration's first-order gear runs all.
-let vref = vector(126)
-let vpt = vector(126)
-let vce1 = vector(126)
-let vce2 = vector(126)
-let vbc1 = vector(126)
-let vbc2 = vector(126)
-let d85 = vector(126)
-let d105 = vector(126)
-let ilc = vector(126)
-let idd = vector(126)
-let dc21 = vector(126)
-let dpn = vector(126)
+let vref = vector(26)
+let vpt = vector(26)
+let vce1 = vector(26)
+let vce2 = vector(26)
+let vbc1 = vector(26)
+let vbc2 = vector(26)
+let d85 = vector(26)
+let d105 = vector(26)
+let ilc = vector(26)
+let idd = vector(26)
+let dc21 = vector(26)
+let dpn = vector(26)
 let k = 0
-while k le 125
+while k le 25
   reset
-  set temp = $&k
+  let tk = k * 5
+  set temp = $&tk
   tran 1u 3m uic
   let n = length(v(vb)) - 1
   let t1 = v(vb)[n]
@@ -107,9 +109,9 @@ while k le 125
 end
 setplot const
 let vref_var_mv = (vecmax(vref) - vecmin(vref)) * 1000
-let slope = vector(125)
+let slope = vector(25)
 let k = 0
-while k lt 125
+while k lt 25
   let slope[k] = vpt[k+1] - vpt[k]
   let k = k + 1
 end
@@ -121,20 +123,20 @@ let vce_max_v = (m1 + m2 + abs(m1 - m2)) / 2
 let m1 = vecmax(vbc1)
 let m2 = vecmax(vbc2)
 let vbc_fwd_v = (m1 + m2 + abs(m1 - m2)) / 2
-let ivdd_core_ua = abs(idd[27]) * 1e6
+let ivdd_core_ua = abs(0.6 * idd[5] + 0.4 * idd[6]) * 1e6
 * zero crossings of v(tap) - VREF (rising with temperature), interpolated
 let v_tap85_zero_c = -1
 let v_tap105_zero_c = -1
 let k = 1
-while k le 125
+while k le 25
   if d85[k] ge 0
     if d85[k-1] lt 0
-      let v_tap85_zero_c = k - 1 + (0 - d85[k-1]) / (d85[k] - d85[k-1])
+      let v_tap85_zero_c = 5 * (k - 1 + (0 - d85[k-1]) / (d85[k] - d85[k-1]))
     end
   end
   if d105[k] ge 0
     if d105[k-1] lt 0
-      let v_tap105_zero_c = k - 1 + (0 - d105[k-1]) / (d105[k] - d105[k-1])
+      let v_tap105_zero_c = 5 * (k - 1 + (0 - d105[k-1]) / (d105[k] - d105[k-1]))
     end
   end
   let k = k + 1
@@ -142,10 +144,10 @@ end
 let dmin = vecmin(dc21)
 let dmax = vecmax(dc21)
 let v0 = vref[0]
-let v27 = vref[27]
-let v125 = vref[125]
-let pn85 = dpn[85] * 1000
-let pn125 = dpn[125] * 1000
+let v27 = 0.6 * vref[5] + 0.4 * vref[6]
+let v125 = vref[25]
+let pn85 = dpn[17] * 1000
+let pn125 = dpn[25] * 1000
 echo "info: vref at 0/27/125 C: $&v0 $&v27 $&v125 V; v(c2)-v(c1) from $&dmin to $&dmax V"
 echo "info: v(inp)-v(inn) (t85 selected) at 85 C $&pn85 mV, at 125 C $&pn125 mV"
 echo "vref_var_mv = $&vref_var_mv"

@@ -26,7 +26,11 @@ SETTINGS = (85, 105)
 PERIOD = 100e-6          # 10 kHz controller clock
 TSTOP = 2.1e-3           # READY at about 1.7 ms, then three decisions
 RESOLUTION = 0.2         # C, the bracket width that ends the search
-FIRST_OFFSETS = (-1.5, -0.5, 0.5, 1.5)   # C around the prediction, first round
+# First round: six runs 0.2 C apart, from the prediction to 1.0 C below it. The prediction
+# (DC, comparator idle) has stood 0.2 to 0.8 C above the trip at every corner and setting
+# so far: the clocked comparator's load on the core (design note 62). A trip in that span
+# is bracketed to 0.2 C by the first round alone; one outside it widens the search.
+FIRST_OFFSETS = (-1.0, -0.8, -0.6, -0.4, -0.2, 0.0)
 MAX_ROUNDS = 8
 PREDICT_OFFSETS = (-6.0, -2.0, 2.0, 6.0)  # C, DC operating points for the prediction
 
@@ -107,7 +111,9 @@ def worst_error(trips):
 class Bench(Sim):
     def __init__(self, env):
         super().__init__(env)
-        self.workers = int(env.get("TRIP_WORKERS", "8"))
+        # Every run of a round at once (both settings' first rounds: twelve runs): a round then
+        # lasts one run, whatever the cores; more runs than cores only share them.
+        self.workers = int(env.get("TRIP_WORKERS", str(len(SETTINGS) * len(FIRST_OFFSETS))))
 
     def predict(self, setting, pool):
         """v(inp) - v(inn) at DC operating points around the setting, the tap of this

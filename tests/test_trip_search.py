@@ -89,21 +89,32 @@ def test_read_wrdata(tmp_path):
         wtsim.read_wrdata(tmp_path / "missing.txt", 2)
 
 
-def _search(true_trip, predicted):
+def _search(true_trip, predicted, rounds=None):
     results, points = {}, [predicted + o for o in ts.FIRST_OFFSETS]
-    for _ in range(ts.MAX_ROUNDS):
+    for k in range(ts.MAX_ROUNDS):
         results.update({t: int(t >= true_trip) for t in points})
         points = ts.next_points(results)
         if points is None:
+            if rounds is not None:
+                rounds.append(k + 1)
             return ts.bracket(results)
     raise AssertionError("no bracket")
 
 
-@pytest.mark.parametrize("true_trip,predicted", [(85.37, 85.0), (85.0, 85.37), (104.1, 106.9), (107.3, 103.0)])
+@pytest.mark.parametrize("true_trip,predicted", [(85.37, 85.0), (85.0, 85.37), (104.1, 106.9), (107.3, 103.0), (84.3, 84.9), (80.2, 84.9)])
 def test_search_brackets_the_switch(true_trip, predicted):
     lo, hi = _search(true_trip, predicted)
     assert lo < true_trip <= hi
     assert hi - lo <= ts.RESOLUTION + 1e-9
+
+
+def test_first_round_alone_brackets_a_trip_in_its_span():
+    rounds = []
+    lo, hi = _search(84.1, 84.7, rounds)
+    assert (rounds, lo < 84.1 <= hi, hi - lo <= ts.RESOLUTION + 1e-9) == ([1], True, True)
+    rounds = []
+    _search(86.0, 84.7, rounds)        # above the prediction: widened, more rounds
+    assert rounds[0] > 1
 
 
 def test_flag_falling_with_temperature_fails():

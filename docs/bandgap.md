@@ -42,7 +42,11 @@ en105 = 0, en105b = vdd, cal = 0, calb = vdd, each from a DC source through 1 kO
 5 fF of comparator input gate on inp and inn, the comparator's bias pins as
 diode-connected sg13_hv_nmos, and the analog top's wire loads.
 
-### tempco (0..125 C in 1 C steps), schematic
+### tempco (0..125 C in 1 C steps, the first cut's grid), schematic
+
+The table is from the 1 C grid. The benches now sweep in 5 C steps (design note 62); at
+typical the 5 C grid gave vref_var_mv 0.265, ptat_dev_pct 1.84, vce_max_v 0.950, taps at
+84.71 / 104.62 C (`signoff sim signoff/witness_therm.toml tempco --corner typ`, build/sim-tempco).
 
 `signoff sim signoff/witness_therm.toml tempco --corner C -j 2`; typical and slow in
 build/sim-bg2, fast in build/sim-bg2b. Every row measured, no ngspice error line.

@@ -22,3 +22,11 @@ the whole IP and wt_ctrl_cells then stops at 200 us, 'trouble with xtop.xcore.xq
 core's Q1) at a clock edge (signoff sim ... supply --corner typ, build/sim-lead-supply):
 the supply rows stay unmeasured and pending. The whole circuit with the controller's RTL
 in d_cosim runs through the same edges with the same options.
+
+**Later (2).** The controller as kit cells without the analog core (the cell netlist, four
+of the ls_up level shifters as its load, the host's clock, reset and SEL, and vld and cmp
+from bench sources through 1 kOhm; typical, 27 C, first-order gear), a run of 0.6 ms made
+while the machine was loaded with offset runs: it stopped at 550 us, 'timestep too small
+... trouble with node vdd', after 721 s of analysis for 4102 time points. Besides the stop,
+a 2.9 ms supply run of the cell netlist would cost about an hour of a core at that rate:
+the supply rows stay unmeasured and pending; a lighter route to the 1.2 V current is open.
