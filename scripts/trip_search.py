@@ -9,7 +9,8 @@ Run by signoff as a command bench, once a corner. For each setting (85 C, 105 C)
      at temperatures around the prediction, several at once, widening until FLAG differs
      and narrowing until the bracket is at most 0.2 C wide.
 A run whose READY never rises, whose FLAG is between the rails at a sample, or whose
-three decisions disagree fails the bench (design review R9, R10).
+three decisions change back and forth fails the bench (design review R9, R10); decisions
+that change once count by the last one (design note 63).
 
 Prints t85_c, t105_c (bracket midpoints), err85_c, err105_c, err_c (the worse), and
 the predictions and bracket widths. Everything here is from the schematic.
@@ -54,8 +55,10 @@ def rising_crossing(xs, ys):
 def decisions(times, ready, flag, vddl, period=PERIOD, count=3):
     """FLAG at the end of each of the first `count` cycles after READY rises.
 
-    READY must rise, stay high at every sample, and the decisions must agree.
-    Returns the agreed decision (0 or 1) and the time READY rose.
+    READY must rise and stay high at every sample. The decisions may change once (a run
+    within a fraction of a degree of the trip, while the comparator's input still drifts
+    after READY: design note 63) but never back (chatter fails the run).
+    Returns the last decision (0 or 1), the time READY rose and whether they changed.
     """
     t_ready = first_rise(times, ready, vddl / 2)
     got = []
@@ -64,9 +67,10 @@ def decisions(times, ready, flag, vddl, period=PERIOD, count=3):
         if logic_level(value_at(times, ready, t), vddl) != 1:
             raise BenchError(f"READY fell again before {t * 1e6:.0f} us")
         got.append(logic_level(value_at(times, flag, t), vddl))
-    if len(set(got)) != 1:
-        raise BenchError(f"the decisions after READY disagree: {got}")
-    return got[0], t_ready
+    changes = sum(a != b for a, b in zip(got, got[1:]))
+    if changes > 1:
+        raise BenchError(f"the decisions after READY disagree back and forth: {got}")
+    return got[-1], t_ready, changes == 1
 
 
 def next_points(results, resolution=RESOLUTION, most=4):
@@ -114,6 +118,7 @@ class Bench(Sim):
         # Every run of a round at once (both settings' first rounds: twelve runs): a round then
         # lasts one run, whatever the cores; more runs than cores only share them.
         self.workers = int(env.get("TRIP_WORKERS", str(len(SETTINGS) * len(FIRST_OFFSETS))))
+        self.changed = []     # (setting, temperature) of runs whose decisions changed once
 
     def predict(self, setting, pool):
         """v(inp) - v(inn) at DC operating points around the setting, the tap of this
@@ -127,7 +132,9 @@ class Bench(Sim):
         """The whole circuit with its controller at one temperature: FLAG after calibration."""
         name = f"run{setting}_{temp:.3f}".replace("-", "m").replace(".", "p")
         times, ready, flag = self.whole(name, temp, 0 if setting == 85 else 1, TSTOP, ["v(ready)", "v(flag)"])
-        decision, _ = decisions(times, ready, flag, self.vddl)
+        decision, _, changed = decisions(times, ready, flag, self.vddl)
+        if changed:
+            self.changed.append((setting, temp))
         return decision
 
     def search(self, setting, pool):
@@ -155,6 +162,9 @@ def main():
         print(f"bracket{s}_c = {hi - lo:.3f}")
         print(f"err{s}_c = {errors[s]:.3f}")
     print(f"err_c = {worst:.3f}")
+    for setting, temp in sorted(bench.changed):
+        print(f"note: at {temp:.3f} C (the {setting} C setting) FLAG changed once in the three "
+              "decisions after READY; the last one counts (design note 63)")
     print("note: trip temperatures from the schematic, whole circuit with the controller's RTL in Icarus")
 
 

@@ -58,14 +58,22 @@ def _trace(t_ready, flags, vddl=1.2, tstop=2e-3, dt=1e-6):
 
 def test_decisions_agree_hot_and_cold():
     for value in (0, 1):
-        decision, t_ready = ts.decisions(*_trace(1.5e-3, [value] * 3), 1.2)
-        assert decision == value
+        decision, t_ready, changed = ts.decisions(*_trace(1.5e-3, [value] * 3), 1.2)
+        assert (decision, changed) == (value, False)
         assert t_ready == pytest.approx(1.5e-3, abs=1.1e-6)
 
 
-def test_decisions_disagree_fails():
-    with pytest.raises(ts.BenchError, match="disagree"):
-        ts.decisions(*_trace(1.5e-3, [1, 0, 1]), 1.2)
+def test_decisions_changing_once_count_by_the_last():
+    # a run at the trip while the input drifts: either way, the last decision counts
+    assert ts.decisions(*_trace(1.5e-3, [0, 0, 1]), 1.2)[::2] == (1, True)
+    assert ts.decisions(*_trace(1.5e-3, [1, 0, 0]), 1.2)[::2] == (0, True)
+    assert ts.decisions(*_trace(1.5e-3, [0, 1, 1]), 1.2)[::2] == (1, True)
+
+
+def test_decisions_back_and_forth_fail():
+    for flags in ([1, 0, 1], [0, 1, 0]):
+        with pytest.raises(ts.BenchError, match="back and forth"):
+            ts.decisions(*_trace(1.5e-3, flags), 1.2)
 
 
 def test_ready_never_rises_fails():

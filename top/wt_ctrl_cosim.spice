@@ -1,6 +1,7 @@
 * witness-therm controller as RTL in Icarus (XSPICE d_cosim, simulation="ivlng"), behind
-* the kit's standard cells as transistors. Used by the transistor benches; the supply bench
-* uses the synthesised netlist of kit cells (wt_ctrl_cells) instead.
+* the kit's standard cells as transistors. Used by the transistor benches, the supply bench
+* too. The synthesised netlist of kit cells (wt_ctrl_cells, built beside the RTL) is the
+* form that would give the 1.2 V current; it stops ngspice so far (design note 41).
 *
 * Needs: build/ctrl/wt_ctrl.vvp (scripts/build_ctrl.sh; $ROOT is the project root) and
 * .param vddl (the corner's 1.2 V rail: 1.2 typ, 1.08 slow, 1.32 fast); the kit's

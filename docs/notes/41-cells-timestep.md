@@ -30,3 +30,10 @@ while the machine was loaded with offset runs: it stopped at 550 us, 'timestep t
 ... trouble with node vdd', after 721 s of analysis for 4102 time points. Besides the stop,
 a 2.9 ms supply run of the cell netlist would cost about an hour of a core at that rate:
 the supply rows stay unmeasured and pending; a lighter route to the 1.2 V current is open.
+
+**Now.** The supply bench is a command bench (scripts/supply_bench.py): the whole circuit
+with the controller's RTL in d_cosim, as the trip and start-up benches run it, gives the
+2.2 V current (the controller is on the 1.2 V rail, so its form does not bear on it). The
+deck that ran the cell netlist with the analog top (benches/supply.sp of the first cut) is
+retired. idd_logic, the 1.2 V current, stays unmeasured and pending until the cell netlist
+runs.
