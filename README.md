@@ -32,36 +32,42 @@ READY.
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. Until the CI run's own table is copied here, the figures are
-those of `signoff sim signoff/witness_therm.toml BENCH --corner C` runs of the same
-circuits; `signoff run` in CI makes every row again and prints its table
-(build/signoff/witness_therm/spec/table.md). No layout is drawn and no model is built yet,
-so every figure is from the schematic. Unmet and unmeasured rows stand in `signoff/pending`.
+model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-25 (8
+cores); its `signoff run` prints every row (table in
+build/signoff/witness_therm/spec/table.md). No layout is drawn and no model is built yet,
+so every figure is from the schematic. Unmet and unmeasured rows stand in
+`signoff/pending`, which CI prints.
 
 | row (limit) | figure | run | source |
 |---|---|---|---|
-| function_typ, trip error at typical (<= 6 C) | 1.18 C (trip at 83.91 C for 85 C, 103.82 C for 105 C; 0.2 C brackets) | trip, typ | schematic, whole circuit with the controller's RTL |
-| trip_85, trip_105 (<= 6 C, every corner) | typ 1.09 / 1.18 C; slow 0.34 / 0.35 C (trips at 85.34, 105.35 C); fast 0.40 / 0.21 C (84.60, 104.79 C) | trip, CI run | schematic |
-| vref_tc (<= 12 mV) | 0.265 / 0.252 / 0.724 mV (typ / slow / fast) | tempco | schematic |
-| vref_tc_typ, stretch (<= 5 mV) | 0.265 mV | tempco, typ | schematic |
-| ptat_linearity (<= 15%) | 1.90 / 1.94 / 1.90 % | tempco | schematic |
-| vce_max (<= 1.3 V) | 0.950 / 0.715 / 1.179 V | tempco | schematic |
-| vbc_forward (<= 0.3 V) | -0.384 / -0.146 / -0.612 V (reverse biased) | tempco | schematic |
-| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.254 mV, 1.90 % at typ: the compensation changes little in this kit (review R3) | tempco_nocomp, typ | schematic |
-| leakage taken from VB by the compensation at 125 C | 0.211 / 0.196 / 0.228 nA, sunk out of VB | tempco | schematic |
-| loop_pm (>= 45 deg) | 65.9 (typ 0 C), 63.2 (typ 27 C), 69.6 (slow 27 C), 57.1 deg (fast 0 C); five points not measured (pending) | stability | schematic |
-| vref_settle (<= 500 us) | UNMET: 1472 / 1542 / 1477 us (typ / slow / fast) (within 1% from about 250 us, then a 2.2% kick when the taps connect at 1.45 ms) | startup | schematic, whole circuit |
-| cal_done (<= 2000 us) | 1700 us at every corner | startup | schematic, whole circuit |
-| comp_offset (<= 1.5 mV, 10 samples) | 0.53 mV worst at typ; 0.45 / 0.76 mV at slow / fast without mismatch | offset | schematic |
-| comp_offset_raw (printed) | -6.28 to +1.41 mV over the 10 samples at typ | offset, typ | schematic |
-| comp_noise (printed) | 114.5 uV rms, 100 Hz to 50 kHz: an estimate from .noise | comp_noise, typ | schematic |
-| idd_analog, idd_logic (<= 0.6 uA, <= 50 nA) | NOT MEASURED: the supply bench stops in ngspice (pending); the core and loop draw 0.106 uA at typ, 27 C | tempco (ivdd_core_ua) | schematic |
-| logic_reset (0 unknown outputs) | 0 | reset_test | RTL in Icarus |
+| function_typ, trip error at typical (<= 6 C) | 1.08 C (trip at 84.01 C for 85 C, 103.92 C for 105 C; 0.2 C brackets) | trip, typ, CI run | schematic, whole circuit with the controller's RTL |
+| trip_85, trip_105 (<= 6 C, every corner) | typ 0.99 / 1.08 C; slow 0.24 / 0.25 C (trips at 85.24, 105.25 C); fast 0.30 / 0.11 C (84.70, 104.89 C). At slow the run at 85.341 C changed its decision once after READY (design note 63) | trip, CI run | schematic, whole circuit |
+| vref_tc (<= 12 mV) | 0.265 / 0.251 / 0.722 mV (typ / slow / fast; 0 to 125 C in 5 C steps) | tempco, CI run | schematic |
+| vref_tc_typ, stretch (<= 5 mV) | 0.265 mV | tempco, typ, CI run | schematic |
+| ptat_linearity (<= 15%) | 1.84 / 1.84 / 1.83 % | tempco, CI run | schematic |
+| vce_max (<= 1.3 V) | 0.950 / 0.715 / 1.179 V | tempco, CI run | schematic |
+| vbc_forward (<= 0.3 V) | -0.384 / -0.146 / -0.612 V (reverse biased) | tempco, CI run | schematic |
+| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.254 / 0.260 / 0.734 mV and 1.85 / 1.84 / 1.84 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
+| leakage taken from VB by the compensation at 125 C | 0.211 / 0.196 / 0.228 nA, sunk out of VB | tempco, CI run | schematic |
+| loop_pm (>= 45 deg) | 65.9 (typ 0 C), 63.2 (typ 27 C), 69.6 (slow 27 C), 57.1 deg (fast 0 C); five points not measured (pending) | stability, CI run | schematic |
+| vref_settle (<= 500 us) | UNMET: 1472 / 1542 / 1477 us (within 1% from about 250 us, then a 2.2% kick when the taps connect at 1.45 ms); overshoot 34 / 22 / 28 % | startup, CI run | schematic, whole circuit |
+| cal_done (<= 2000 us) | 1700 us at every corner | startup, CI run | schematic, whole circuit |
+| comp_offset (<= 1.5 mV, 10 samples) | 0.527 / 0.332 / 0.684 mV, worst of 10 mismatch samples (typ / slow / fast) | offset, CI run | schematic |
+| comp_offset_raw (printed) | -6.41 to +1.66 mV over the 30 samples of the three corners | offset, CI run | schematic |
+| comp_noise (printed) | 114.5 / 2599 / 116.4 uV rms (typ / slow / fast), 100 Hz to 50 kHz: an estimate from .noise, on an operating point from ngspice's transient fallback; the slow figure is not traced yet (pending: comp-noise-slow) | comp_noise, CI run | schematic |
+| idd_analog (<= 0.6 uA) | 0.111 uA (typ, 27 C; the core and loop alone 0.106 uA, tempco) | supply, typ, CI run | schematic, whole circuit with the controller's RTL |
+| idd_logic (<= 50 nA) | NOT MEASURED: the controller as kit cells stops ngspice (pending, design note 41) | - | - |
+| logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
 | model rows, logic_bench, flow rows | not built yet (pending) | - | - |
 
-The project's own case rows (`signoff/witness_therm_cases.toml`): the half-unit case leaves
-0.449 mV at typ and 0.645 mV at fast for a planted +4.95-step offset (offset bench with
-`OFFSET_PLANTED_STEPS=4.95`), and the SEL-change case shows no stale FLAG (sel_case).
+The project's own case rows (`signoff/witness_therm_cases.toml`, SIGNOFF PASS in the CI
+run): the half-unit case leaves 0.449 mV at typ and 0.645 mV at fast for a planted
++4.95-step offset (offset bench with `OFFSET_PLANTED_STEPS=4.95`, schematic), and the
+SEL-change case shows no stale FLAG (sel_case, RTL in Icarus).
+
+CI's wall time in that run was 98.5 minutes (5910 s; `.ci/run` prints each part's time),
+against the specification's aim of 30: the whole-circuit trip runs and the 30 mismatch
+samples of the offset bench dominate (design note 62; pending: ci-time).
 
 ## Set-up on a fresh machine
 

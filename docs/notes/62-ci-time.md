@@ -37,5 +37,14 @@ stays first-order gear.
   times its own CPU time of wall time: the per-run time-outs (`minutes`) of the offset,
   start-up and half-unit benches are 75, set from that estimate, not from a measured CI run.
 
+**Result.** `.ci/run` on a clean clone (2026-12-25, 8 cores): 5910 s, 98.5 minutes, green.
+Every corner's trip was bracketed in one round (the first CI try of these changes stopped
+on the fault of note 63 at slow). The trip bench's runs ended about 60 minutes into the
+sign-off; the offset bench's 30 samples started only as its slots freed, from about
+55 minutes in, and ended at 98 minutes.
+
 **Left open.** Why backward Euler takes some 1000 points at each comparator edge is not
-traced; a faster whole-circuit run is what would bring CI toward 30 minutes.
+traced; a faster whole-circuit run is what would bring CI toward 30 minutes. The offset
+bench (about 41 decisions of 12 s each a sample) is the other half of the time: fewer
+ngspice starts (a bisection inside one ngspice run) or decisions that share their
+operating point would shorten it. CI stays over the aim (pending: ci-time).
