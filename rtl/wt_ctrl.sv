@@ -74,8 +74,7 @@ module wt_ctrl (
   // The decision sampled at this falling edge, and its kind.
   wire in_srch  = (cyc >= C_FIRST) & (cyc <= C_LAST);
   wire in_trip  = (cyc >= C_TRIP);
-  // Decisions are used in the search and the trip cycles; the comparator also evaluates in
-  // the other cycles (results unused), so its load on the core is the same in every cycle.
+  // Decisions are used in the search and the trip cycles, the only cycles it evaluates in.
   wire dec      = dec_en & (in_srch | in_trip);
   wire miss     = dec & ~vld;                     // no decision made: restart
   wire sel_chg  = (sel_s != sel_tap);
@@ -105,11 +104,12 @@ module wt_ctrl (
       cyc     <= cyc_nxt;
       sel_tap <= sel_s;
 
-      // The comparator evaluates in every cycle once out of reset: a comparator that
-      // evaluates only in some cycles loads the core unevenly, and the first trip decision
-      // after the two quiet cycles (tap on, settle) then differed from the next ones by up to
-      // 0.5 C (design note on the comparator's duty).
-      dec_en  <= 1'b1;
+      // The comparator evaluates in the cycles whose decisions are used (search, trip).
+      // Since its inputs are held through each evaluation, its kickback no longer reaches
+      // the core: VREF clocked and idle differ by under 2 uV in the mean (kick bench), so
+      // the quiet cycles do not move the first decision after them, which the duty of an
+      // earlier form had to prevent (design notes on the comparator's duty and on CI time).
+      dec_en  <= ((cyc_nxt >= C_FIRST) & (cyc_nxt <= C_LAST)) | (cyc_nxt >= C_TRIP);
 
       // Comparator inputs: shorted at VREF in cycles 0..9, one tap from cycle 10 on.
       cal     <= (cyc_nxt < C_TAP);
@@ -141,7 +141,7 @@ module wt_ctrl (
     end
   end
 
-  // Comparator clock: high in the first half of every cycle after the first one out of reset.
+  // Comparator clock: high in the first half of each search and trip cycle.
   assign clk_cmp = clk & dec_en;
 
 endmodule

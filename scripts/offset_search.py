@@ -15,8 +15,8 @@ falling edge, as the controller samples it (design note 28).
 
 1. raw offset: threshold on the tap's differential input (code 0, trs = 0, calb = 0),
    searched in +-RAW_START_MV first and widened towards +-RAW_SPAN_MV only when the
-   threshold lies outside; then the step measured directly: threshold at code STEP_CODE
-   (trs = 0, calb = 0), step = (raw - raw at STEP_CODE) / STEP_CODE;
+   threshold lies outside; in the planted case only (below), the step measured directly:
+   threshold at code STEP_CODE (trs = 0, calb = 0), step = (raw - raw at STEP_CODE) / STEP_CODE;
 2. the controller's search with cal = 1, both taps open (inputs shorted at VREF):
    d0 = cmp, trs = !d0, then bit 4 down to 0 kept while cmp still equals d0;
 3. with the found code and calb = 1: the residual's threshold, searched in +-RES_START_MV
@@ -26,7 +26,7 @@ falling edge, as the controller samples it (design note 28).
 The comparator decides on v(inp) - v(inn) + Vos: out flips where the applied
 difference equals -Vos, so the signed offset is minus the threshold.
 Prints raw_mv (magnitude), raw_signed_mv, trimmed_mv (magnitude of the residual),
-trimmed_signed_mv, step_mv (the direct step of 1.), step_trim_mv (from the raw offset,
+trimmed_signed_mv, step_mv (the direct step of 1., planted case only), step_trim_mv (from the raw offset,
 the residual and the code with its half unit), code (signed), mm_pair_mv (the input
 pair's drawn threshold mismatch, dVT(m1) - dVT(m2): 0 without mismatch).
 
@@ -55,10 +55,11 @@ import sys
 
 RAW_START_MV = 8.0      # raw offset searched in +-8 mV first (3 sigma of the pair)...
 RAW_SPAN_MV = 64.0      # ...widened up to +-64 mV (10 sigma of the target)
-RAW_RES_MV = 0.0625     # bracket width at the end of the raw bisection
+RAW_RES_MV = 0.125      # bracket width at the end of the raw bisection (the raw offset is
+                        # a printed figure; 0.125 mV saves a decision a search, design note 71)
 RES_START_MV = 1.0      # residual searched in +-1 mV first (half a step and some)...
 RES_SPAN_MV = 10.0      # ...widened up to +-10 mV
-RES_RES_MV = 0.0625
+RES_RES_MV = 0.125      # the residual to +-0.0625 mV, against the 1.5 mV row
 STEP_CODE = 4           # code of the direct step measurement (trs = 0: -4 steps)
 STEP_START_MV = (3.0, 7.0)   # its threshold searched this far from the raw one first
                         # (a step of 0.75 to 1.75 mV)...
@@ -461,13 +462,14 @@ def search_deck(header, netlist, vdd, nodeset, planted_steps=None, attempts=ATTE
     text += search_loop(vdd, "raw", g(-RAW_START_MV), g(RAW_START_MV), RAW_RES_MV,
                         g(-RAW_SPAN_MV), g(RAW_SPAN_MV), zero, n)
     text += "let thr = 0.5 * (lo_raw + hi_raw)\n"
-    text += search_loop(vdd, "stp", "thr + %s" % g(STEP_START_MV[0]),
-                        "thr + %s" % g(STEP_START_MV[1]), RAW_RES_MV,
-                        "thr + %s" % g(STEP_SPAN_MV[0]), "thr + %s" % g(STEP_SPAN_MV[1]),
-                        ["let code = %d" % STEP_CODE, "let trs = 0", "let calb = 0",
-                         "let cal = 0", "let en85 = 1"], n)
-    text += "let thc = 0.5 * (lo_stp + hi_stp)\n"
     if planted:
+        # the direct step, which the planted offset is counted in
+        text += search_loop(vdd, "stp", "thr + %s" % g(STEP_START_MV[0]),
+                            "thr + %s" % g(STEP_START_MV[1]), RAW_RES_MV,
+                            "thr + %s" % g(STEP_SPAN_MV[0]), "thr + %s" % g(STEP_SPAN_MV[1]),
+                            ["let code = %d" % STEP_CODE, "let trs = 0", "let calb = 0",
+                             "let cal = 0", "let en85 = 1"], n)
+        text += "let thc = 0.5 * (lo_stp + hi_stp)\n"
         # planted_offset(): steps * step - raw, with raw = -thr, step = (thc - thr) / code
         text += "\n".join([
             "let stepv = (thc - thr) / %d" % STEP_CODE,
@@ -798,13 +800,14 @@ def replay_search(rp, planted_steps=None):
     th_raw, _, _ = search_threshold(lambda v: rp.decide(v), -RAW_START_MV, RAW_START_MV,
                                     RAW_RES_MV, -RAW_SPAN_MV, RAW_SPAN_MV)
     raw = -th_raw
-    th_c, _, _ = search_threshold(lambda v: rp.decide(v, code=STEP_CODE, trs=0),
-                                  th_raw + STEP_START_MV[0], th_raw + STEP_START_MV[1],
-                                  RAW_RES_MV, th_raw + STEP_SPAN_MV[0],
-                                  th_raw + STEP_SPAN_MV[1])
-    step = direct_step(raw, -th_c)
-    out = dict(raw=raw, step=step, planted_mv=None)
+    out = dict(raw=raw, step=None, planted_mv=None)
     if planted_steps is not None:
+        # the direct step, only for the planted case, which counts its offset in steps
+        th_c, _, _ = search_threshold(lambda v: rp.decide(v, code=STEP_CODE, trs=0),
+                                      th_raw + STEP_START_MV[0], th_raw + STEP_START_MV[1],
+                                      RAW_RES_MV, th_raw + STEP_SPAN_MV[0],
+                                      th_raw + STEP_SPAN_MV[1])
+        out["step"] = step = direct_step(raw, -th_c)
         out["planted_mv"] = rp.planted_mv = planted_offset(planted_steps, step, raw)
     code, trs = trim_search(lambda c, s: rp.decide(0.0, code=c, trs=s, cal=1, en85=0))
     th_res, pol_lo, pol_hi = search_threshold(
@@ -888,7 +891,8 @@ def main():
           "clock edge)" % rp.extended)
     print("raw_mv = %.4f" % abs(raw))
     print("raw_signed_mv = %.4f" % raw)
-    print("step_mv = %.4f" % step)
+    if step is not None:
+        print("step_mv = %.4f" % step)
     print("mm_pair_mv = %.4f" % (1e3 * mm_pair))
     if planted is None:
         print("code = %d" % signed_code(code, trs))

@@ -30,7 +30,7 @@ Prints:
   ivddl_ls_na     the level shifters' 1.2 V side (run 1)
   ready_us        when READY rose (run 1)
 Every mean is over whole clock cycles from one cycle after READY rises, each run timed by
-its own READY: ten in the whole circuit, five in the cells' run, which ends 20 us after
+its own READY: five in each run; the cells' run ends 20 us after
 them. The cells' run costs about 7 minutes of a core a millisecond and may still stop on
 'timestep too small' (note 44); ending it soon after its window keeps it short, and the
 trip cycles' load is periodic. The cells must reach READY within 5 us of the RTL's and hold the
@@ -49,8 +49,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from wtsim import PERIOD, ROOT, STDCELLS, BenchError, Sim, first_rise, logic_level, mean_between, read_wrdata, value_at  # noqa: E402
 
 SKIP = 1                 # cycles after READY before the window
-CYCLES = 10              # cycles averaged
-TSTOP = 2.65e-3          # READY at about 1.5 ms, then the window of 1.1 ms
+CYCLES = 5               # cycles averaged: the running circuit repeats each cycle, so five
+                         # give the mean that ten did (design note 71)
+TSTOP = 2.15e-3          # READY at about 1.5 ms, then the window of 0.6 ms
 READY_MATCH = 5e-6       # the cells' READY within this of the RTL's
 CELL_CYCLES = 5          # cycles averaged in the cells' run, which ends soon after them
 CELL_TAIL = 20e-6        # the cells' run goes on this long after its window (note 44)

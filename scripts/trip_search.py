@@ -2,8 +2,8 @@
 """witness-therm trip bench: the temperature at which FLAG switches, per setting.
 
 Run by signoff as a command bench, once a corner. For each setting (85 C, 105 C):
-  1. predict the crossing from DC operating points of v(inp) - v(inn) at four
-     temperatures around the setting, with the selected tap on and the comparator idle
+  1. predict the crossing from DC operating points of v(inp) - v(inn) at two
+     temperatures around the setting (more only where they do not bracket it), with the selected tap on and the comparator idle
      (the prediction only places the runs);
   2. run the whole circuit (power-up, calibration by the controller, three decisions)
      at two temperatures RESOLUTION apart, 0.3 and 0.1 C below the prediction, widening by two runs at a
@@ -37,9 +37,11 @@ RESOLUTION = 0.2         # C, the bracket width that ends the search
 # bracket widens the search two runs a round, so the placement costs runs, never the result.
 FIRST_OFFSETS = (-0.3, -0.1)
 MAX_ROUNDS = 8
-PREDICT_OFFSETS = (-6.0, -2.0, 2.0, 6.0)  # C, DC operating points for the prediction
-# Where the crossing lies outside them (the passives' corners against the HBTs' move it by
-# 5 to 7 C, design review R8), the prediction widens by these, both ways, until it has one.
+PREDICT_OFFSETS = (-2.0, 2.0)  # C, DC operating points for the prediction (the crossing
+# is interpolated between the two that bracket it, so points beyond a bracketing pair add
+# nothing). Where the crossing lies outside them (the passives' corners against the HBTs'
+# move it by 5 to 7 C, design review R8), the prediction widens by these, both ways, until
+# it has one: +-6, +-10, +-14 C.
 PREDICT_WIDEN = (4.0, 8.0, 12.0)
 MOVE_LIMIT = 0.3e-3      # V: the input may move this much across a run's decisions (0.1 C)
 EVAL_LEAD = 51e-6        # the input is read this long before each decision's sampling edge:

@@ -327,15 +327,21 @@ def test_replay_round_trip_known_answer():
         again = o.replay_search(rp)
         rp.finish()
         assert again == fig
-        assert fig["raw"] == pytest.approx(vos, abs=0.0313)
-        assert fig["step"] == pytest.approx(step, abs=0.0157)
-        assert abs(fig["res"]) <= 0.5 * step + 0.04
+        assert fig["raw"] == pytest.approx(vos, abs=0.0626)
+        assert fig["step"] is None          # the direct step is the planted case's only
+        assert abs(fig["res"]) <= 0.5 * step + 0.07
         assert fig["pol_lo"] < fig["pol_hi"]
         assert rp.count == len(rec.lines)
-    # +-8 mV, 4 mV of step span, +-1 mV of residual at 1/16 mV, and the 6 of the search
+    # +-8 mV and +-1 mV of residual at 1/8 mV, and the 6 of the search
     rec = Recorder(comparator_model(3.3, 1.07))
     o.replay_search(rec)
-    assert len(rec.lines) == 10 + 8 + 6 + 7
+    assert len(rec.lines) == 9 + 6 + 6
+    # the planted case adds the direct step: 4 mV of span at 1/8 mV
+    rec = Recorder(None)
+    rec.model = planted_model(-0.4, 1.1, rec)
+    fig = o.replay_search(rec, planted_steps=4.95)
+    assert fig["step"] == pytest.approx(1.1, abs=0.032)
+    assert len(rec.lines) == 9 + 7 + 6 + 6
 
 
 def test_replay_planted_case():
@@ -414,7 +420,7 @@ def test_search_deck():
     assert ".ic v(vb)=1.02" in t and ".nodeset v(out)=0" in t
     assert "compose abstols values 1e-12 1e-15 1e-15" in t      # the defaults first
     assert "compose tmaxs values 5e-08 5e-08 1e-08" in t
-    assert t.count('echo "offset_dec') == 5    # raw, step, d0, search bits, residual
+    assert t.count('echo "offset_dec') == 4    # raw, d0, search bits, residual
     assert "alter vdiff dc = cv" in t and "alter vtr4 dc = cv" in t
     assert "let cv = 2.2 * (floor(code / 16) - 2 * floor(code / 32))" in t
     assert "Vplant" not in t and "stepv + thr" not in t
@@ -424,3 +430,4 @@ def test_search_deck():
     assert opened == len(re.findall(r"^\s*end\s*$", t, re.M))
     tp = o.search_deck("h.spice", "n.spice", 2.2, ".nodeset v(vb)=1.02", 4.95)
     assert "Vplant inpc inp dc 0" in tp and "let plant = 4.95 * stepv + thr" in tp
+    assert tp.count('echo "offset_dec') == 5   # raw, the direct step, d0, search bits, residual

@@ -137,7 +137,7 @@ module tb_wt_ctrl;
   int       r_code = 0;     // its expected final code (linear scan)
   bit       rst_hit = 1'b0; // reset asserted during this half-cycle
   int       n_ready_rise = 0;
-  bit       r_warm = 1'b0;  // the comparator clocks in every cycle after the first out of reset
+  bit       r_warm = 1'b0;  // the comparator clocks in the decision cycles after the first out of reset
 
   // The controller's cycle table: sign decision, last search bit, tap on, settle, trip.
   localparam int R_FIRST = 4, R_LAST = 9, R_TAP = 10, R_SETTLE = 11, R_TRIP = 12;
@@ -176,9 +176,9 @@ module tb_wt_ctrl;
         r_cyc = 0; r_tap = 1'b0; r_ss = 2'b00; r_flag = 1'b0; r_ready = 1'b0; r_warm = 1'b0;
       end else begin
         dec = r_dec(r_cyc);
-        if (!rst_hit && n_pulse != (r_warm ? 1 : 0))
+        if (!rst_hit && n_pulse != ((r_warm && dec) ? 1 : 0))
           fail($sformatf("cycle %0d: %0d clk_cmp pulses, expected %0d", r_cyc, n_pulse,
-                         r_warm ? 1 : 0));
+                         (r_warm && dec) ? 1 : 0));
         r_warm = 1'b1;
         miss = dec && !g_vld;
         chg = (r_ss[1] != r_tap);

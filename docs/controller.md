@@ -4,11 +4,15 @@ Ports: clk rst_n sel cmp vld -> clk_cmp cal en85 en105 tr[4:0] trs flag ready, 1
 sel = 0 selects the 85 C tap, sel = 1 the 105 C tap. Clock 10 kHz: one cycle is 100 us.
 
 ## Timing
-A cycle starts at a rising edge of clk. clk_cmp = clk AND dec_en: high in the first half of every
-cycle after the first one out of reset, while the comparator evaluates; only the decisions
-of the search and trip cycles are used. An earlier form clocked the comparator in the
-decision cycles only: its uneven load on the core made the first trip decision after the
-quiet cycles (then 12 and 13) differ from the next ones near the trip (design note 61). Every flip-flop changes on the falling
+A cycle starts at a rising edge of clk. clk_cmp = clk AND dec_en: high in the first half of each
+search and trip cycle, while the comparator evaluates, and low in the others. An earlier
+form clocked the comparator in the decision cycles only, and its uneven load on the core
+made the first trip decision after the quiet cycles (then 12 and 13) differ from the next
+ones near the trip (design note 61); the next form clocked it in every cycle. Since the
+input switches hold the comparator's inputs through each evaluation (design note 64), its
+kickback no longer reaches the core (kick bench: VREF clocked against idle differs by under
+2 uV in the mean), and clocking only the decision cycles saves six of the first fifteen
+cycles' evaluations, which are most of a whole-circuit run's time points (design note 71). Every flip-flop changes on the falling
 edge of clk, where cmp and vld are sampled; the settings of cycle n+1 (trim, cal, taps,
 dec_en) are in place half a cycle (50 us) before cycle n+1 evaluates, and dec_en never
 changes while clk is high, so clk_cmp cannot glitch.
@@ -20,11 +24,11 @@ through two flip-flops on the falling edge. SEL passes a two-flop synchroniser.
 
 | cycle | cal | taps | clk_cmp | action at the falling edge |
 |---|---|---|---|---|
-| 0-3 | 1 | off | pulse (unused) | VREF settles |
+| 0-3 | 1 | off | low | VREF settles |
 | 4 | 1 | off | pulse | d0 = cmp at code 0; trs = !d0; bit 4 set |
 | 5-9 | 1 | off | pulse | bit 9-cyc kept if cmp = d0, else cleared; next bit set |
-| 10 | 0 | selected on | pulse (unused) | inp moves to the tap (half-unit trim on through calb) |
-| 11 | 0 | on | pulse (unused) | inp settles |
+| 10 | 0 | selected on | low | inp moves to the tap (half-unit trim on through calb) |
+| 11 | 0 | on | low | inp settles |
 | 12 ... 2^14-1 | 0 | on | pulse | FLAG = cmp, READY = 1 (valid decisions only) |
 
 The plan's schedule (search from cycle 6, tap at 12, first trip decision at 14, READY at
@@ -32,7 +36,7 @@ The plan's schedule (search from cycle 6, tap at 12, first trip decision at 14, 
 three corners (start-up bench, session runs of 2026-12-25) and the inputs track VREF with a
 time constant of 38 us, so four settling cycles leave margin, and READY rises at 1.5 ms
 (start-up bench, every corner), which also shortens every whole-circuit run.
-| 2^14 = 0 | 1 | off | pulse (unused) | periodic recalibration: READY and FLAG held |
+| 2^14 = 0 | 1 | off | low | periodic recalibration: READY and FLAG held |
 
 ## Safe states
 - FLAG and READY are 0 from reset until a calibration has finished with vld on every decision.

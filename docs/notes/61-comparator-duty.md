@@ -17,3 +17,10 @@ and the calibration sees the same core as the trip decisions do.
 
 **Left open.** The coupling itself (a VREF shift of a few mV while the comparator runs) is
 not yet traced to its path (bias pins, supply or inputs).
+
+**Later.** The coupling was the comparator's kickback on its high-impedance inputs (design
+note 64); the input switches now hold the inputs through each evaluation, and the kick
+bench shows VREF clocked against idle within 2 uV in the mean at three corners. The
+controller again clocks the comparator in the search and trip cycles only, which saves a
+third of a whole-circuit run's time points (design note 71); the trip bench's check that the
+three decisions after READY agree on a settled input stands guard over this note's fault.
