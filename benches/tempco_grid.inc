@@ -170,10 +170,12 @@ else
   let rb125 = rbvec[125]
   let rbc1 = v(c1)[125] - v(vb)[125]
   let rbc2 = v(c2)[125] - v(vb)[125]
+  let rcvec = v(xcore.rc)
+  let rcb125 = rcvec[125] - rb125
   echo "info: vref at 0/27/125 C: $&v0 $&v27 $&v125 V; v(c2)-v(c1) from $&dmin to $&dmax V"
   echo "info: v(inp)-v(inn) (t85 selected) at 85 C $&pn85 mV, at 125 C $&pn125 mV"
   echo "info: 125 C: leakage into VB $&ileak_vb_125_na nA (Q1 + Q2 collector-base $&ilq125 nA, M5 drain-well $&ilm125 nA); compensation takes $&ileak_comp_125_na nA"
-  echo "info: 125 C: real collector-base reverse bias Q1 $&rbc1 V, Q2 $&rbc2 V; replica nodes ra $&ra125 V, rb $&rb125 V"
+  echo "info: 125 C: real collector-base reverse bias Q1 $&rbc1 V, Q2 $&rbc2 V; replica nodes ra $&ra125 V, rb $&rb125 V; replica collector-base reverse bias $&rcb125 V"
   echo "vref_var_mv = $&vref_var_mv"
   echo "ptat_dev_pct = $&ptat_dev_pct"
   echo "vce_max_v = $&vce_max_v"

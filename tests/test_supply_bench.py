@@ -67,7 +67,8 @@ def test_source_taking_current_in_fails():
 
 
 def test_late_or_missing_ready_fails():
-    times, i_src, ready = _run(lambda t: -0.3e-6, t_ready=2.0e-3)
+    # five cycles from one after READY: READY at 2.35 ms leaves 2.45 .. 2.95 ms, past the run
+    times, i_src, ready = _run(lambda t: -0.3e-6, t_ready=2.35e-3)
     with pytest.raises(BenchError, match="too late"):
         sb.delivered_ua(times, i_src, ready, 1.2)
     times, i_src, ready = _run(lambda t: -0.3e-6, t_ready=9.0)
@@ -81,7 +82,7 @@ def test_window_is_whole_cycles_after_ready():
     times, _, ready = _run(lambda t: 0.0)
     t_ready, t0, t1 = sb.window(times, ready, 1.2)
     assert t0 == pytest.approx(t_ready + 100e-6)
-    assert t1 - t0 == pytest.approx(10 * 100e-6)
+    assert t1 - t0 == pytest.approx(5 * 100e-6)
 
 
 def test_rail_less_meter_known_answer_and_sign():

@@ -27,3 +27,7 @@ at typical and slow it settled about 10% low (M5 cannot deliver its working curr
 inverse of the start-up's node x) and let the start-up inject a limited current into VB,
 so that the loop takes over from below with M5 off; then re-check the release at slow
 0 C, where the start-up's node x is lowest.
+
+**Later:** design note 70 (a start-up from below): the slow last climb after a start is
+the trip string's tap capacitors charging from I6 alone (a time constant of about 130 us
+at slow); a start-up from below must also charge them. Not yet built.

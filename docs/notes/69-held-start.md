@@ -70,3 +70,7 @@ gate drawn on vss in the start-up cell, aimed at held_start_settle. `signoff run
 signoff/witness_therm_cases.toml --only faults` (2026-12-25, schematic): faults passed, 1
 of 1; the clean copy met all six rows it simulates (held_start_settle 426.8 / 490.4 /
 157.4 us), the planted copy failed held_start_settle at all three corners (1000 us each).
+
+**Later:** design note 70 (a start-up from below) traces the rate of the last climb to the
+trip string's tap capacitors, charged by I6 alone (RP (I6 - I_RT1) is 142.6 of the 167.2
+mV VREF lacks at 150 us at slow); the start-up is unchanged.
