@@ -24,7 +24,8 @@
 * gate in the cold (it moves as fast as fA of leakage charge leakcomp's CC), and from the
 * transient's value Newton does not converge. itl1 = 500: from the seed, Newton walks the
 * common gate to its DC value in steps of about nVT (MPb carries fA), more than the
-* default 100 iterations (design note 68).
+* default 100 iterations (design note 68). Where that walk fails a check (two mismatch
+* samples of ten at typ), it is walked again with ra and rb seeded 20 mV below VB.
 * Figures: vref_var_mv, ptat_dev_pct, vce_max_v, vbc_fwd_v, ileak_comp_125_na,
 * ileak_vb_125_na, v_tap85_zero_c, v_tap105_zero_c, ivdd_core_ua (27 C), vref_125_v, and
 * v_tap85_slope_mv_c, v_tap105_slope_mv_c: the slope of v(tap) - VREF over the 1 C step
@@ -92,6 +93,8 @@ cw_ibt ib_trim 0 5f
 .nodeset v(inp)={ns_inp} v(inn)={ns_inn} v(xmux.ts)={ns_ts} v(xmux.vi)={ns_vi}
 .nodeset v(ib_lc)={ns_iblc} v(xcore.rc)={ns_rc}
 .control
+* the walk is tried again from a second seed if the first fails its checks (tempco_grid)
+set walk_retry
 set nsn = ( c1 c2 vb e xcore.e2 tt vb vb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi ib_lc xcore.rc )
 set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi ns_iblc ns_rc )
 set ilc_expr = "i(vlc)"

@@ -46,6 +46,24 @@ while j lt 3
   destroy $curplot
   let j = j + 1
 end
+* The walk, tried once more from a second seed where the including deck asks for it
+* ($walk_retry, tempco): a walk that fails a check below is repeated with the replica nodes
+* ra and rb seeded 20 mV below the 0 C state's VB (design note 68: with leakcomp's amplifier
+* the first seed, at VB, lands on the core's zero state for some mismatch samples, the
+* second for the nominal circuit at typ and slow). Every check applies to the walk kept.
+let nattempt = 1
+if $?walk_retry
+  let nattempt = 2
+end
+let attempt = 0
+let ok = 0
+while (ok eq 0) and (attempt lt nattempt)
+if attempt eq 1
+  echo "info: the walk from the first seed failed a check; walked again with ra and rb seeded 20 mV below VB"
+  let rsd = const.trvb[2] - 0.02
+  alterparam ns_ra = $&rsd
+  alterparam ns_rb = $&rsd
+end
 reset
 dc temp 0 125 1
 let nt = length(v(vb))
@@ -101,6 +119,8 @@ echo "info: KCL checks: largest drop across the isolation resistor $&isou uV, sm
 * ok stays 0 if any check could not be computed
 let ok = 0
 let ok = (nt eq 126) * (isodrop lt 1e-4) * (ttmin gt 0.1) * (jumpmax lt 2e-5) * (dtrmax lt 1e-4)
+let attempt = attempt + 1
+end
 if ok eq 0
   echo "Error: the DC operating point failed a check (see the info lines above); no figure is printed"
 else
