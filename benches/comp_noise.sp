@@ -26,7 +26,7 @@
 * The tap: the decision that noise can flip is the one at the trip, where the tap equals
 *   VREF; at the corner's temperature the string's tap is up to 0.3 V away from it, so
 *   the multiplexer's T85 input is fed from VREF through a kit rhigh equal to the tap's
-*   Thevenin resistance (17.8 MOhm) with the multiplexer's own 2 pF: the tap's source
+*   Thevenin resistance (17.8 MOhm) with the multiplexer's own 1 pF: the tap's source
 *   impedance and its thermal noise, with no ideal copy of VREF. inn sees VREF through
 *   the multiplexer's isolation resistor. VREF and the bias currents come from the bandgap
 *   cells. Trim at code 0 with the half unit on (calb = 1, trs = 1).
@@ -242,7 +242,8 @@ if $found eq 0
 end
 echo "info: reset state from the walk's point $seedk C away from the bench's temperature"
 * sampled noise: v(inp) - v(inn) with the switches closed, past every pole; its part below
-* 50 kHz (the tap's and VREF's RC, 17.8 MOhm x 2.25 pF each side) also reaches the inputs
+* 50 kHz (the tap's and VREF's RC: 17.8 MOhm x 1.25 pF on the tap's side, 17 MOhm x 2.25 pF
+* on VREF's) also reaches the inputs
 * in the clk-high run below, where it is taken out again
 noise v(inp,inn) Vin dec 50 100 1g
 * the run makes two plots, the spectra and then the totals (current); ngspice numbers plots
@@ -280,11 +281,12 @@ let kband = sqrt(kband)
 set kbands = "$&kband"
 * what physics gives: kT over each input's capacitance (0.2535 pF of cap_cmim and 3 fF of
 * wire; the gate and junctions add a little, so the model reads somewhat less), and for the
-* slow part kT over the 2 pF behind the switch plus the 0.25 pF, which only the rhigh
-* (tap source, isolation resistor) can make: a rhigh without thermal noise leaves it near 0
+* slow part kT over the capacitance behind each switch plus its 0.25 pF (the tap's 1 pF,
+* vi's 2 pF: tapmux), which only the rhigh (tap source, isolation resistor) can make: a rhigh
+* without thermal noise leaves it near 0
 let kt = 1.380649e-23 * ($tbs + 273.15)
 let kexp = sqrt(2 * kt / 0.2565e-12)
-let kslow = sqrt(2 * kt / 2.2565e-12)
+let kslow = sqrt(kt / 1.2565e-12 + kt / 2.2565e-12)
 let krat = ktc / kexp
 let kirat = kall / ktc
 let ksrat = kband / kslow
@@ -292,7 +294,7 @@ let ktcu = ktc * 1e6
 let kbu = kband * 1e6
 let kexu = kexp * 1e6
 let ksu = kslow * 1e6
-echo "info: sampled noise of the hold capacitors $&ktcu uV rms (kT/C of 0.2565 pF a side: $&kexu uV; ratio $&krat); below 50 kHz $&kbu uV (kT/C of 2.2565 pF a side: $&ksu uV; ratio $&ksrat); own integration over ngspice's $&kirat"
+echo "info: sampled noise of the hold capacitors $&ktcu uV rms (kT/C of 0.2565 pF a side: $&kexu uV; ratio $&krat); below 50 kHz $&kbu uV (kT/C of 1.2565 and 2.2565 pF: $&ksu uV; ratio $&ksrat); own integration over ngspice's $&kirat"
 let ok = 0
 let ok = (krat gt 0.6) * (krat lt 1.05) * (ksrat gt 0.5) * (ksrat lt 1.2) * (kirat gt 0.97) * (kirat lt 1.03)
 if ok eq 0

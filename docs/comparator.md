@@ -9,12 +9,14 @@ the bench and corner that made them. The offset bench is `python3 scripts/offset
 - **tapmux** (cells/tapmux.spice; ports t85 t105 vb inp inn en85 en85b en105 en105b cal
   calb trk trkb vdd vss): minimum hv transmission gates T85 -> ts, T105 -> ts (one-hot) and
   vi -> ts (calibration); 17 MOhm rhigh from VREF to vi; track switches ts -> inp and
-  vi -> inn, open while trk = 0; 2 pF cap_cmim on each tap and on vi, 0.25 pF on inp and
-  inn. The inputs hold on their capacitors from before the comparator evaluates until after
+  vi -> inn, open while trk = 0; 1 pF cap_cmim on each tap (2 pF until the held start
+  at slow sat at its row's limit while they charged from M6's current: note 72), 2 pF on vi,
+  0.25 pF on inp and inn. The inputs hold on their capacitors from before the comparator evaluates until after
   it has reset, so its kickback stays there (note 64); the tap-side capacitance keeps a
   closing switch from taking charge out of the string (note 66). The isolation resistor
-  equals the taps' Thevenin resistance and the two sides are alike, so the kickback is
-  common mode in calibration and in operation (note 20). The plan's tapmux had no track
+  equals the taps' Thevenin resistance, so the kickback is common mode in calibration and
+  in operation (note 20); since the taps' capacitors were made smaller, inn's RC (38 us) is
+  about twice inp's (21 us) in operation, which the kick bench's input rows measure. The plan's tapmux had no track
   switches and its hold capacitor on inp: review L1 and L2 showed both wrong, and its ports
   gained trk and trkb.
 - **clkgen** (cells/clkgen.spice; ports clk ce trk trkb vdd vss), new against the plan: from

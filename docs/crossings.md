@@ -9,33 +9,33 @@ A bench that failed shows its exit code and the end of its log.
 ### tempco (exit 0)
 
 ```
-tempco fast_2v0: vref_var_mv=0.54487, ptat_dev_pct=1.861, vce_max_v=0.77855, vbc_fwd_v=-0.21192, ileak_comp_125_na=0.1879, ileak_vb_125_na=0.17864, v_tap85_zero_c=85.072, v_tap105_zero_c=105.07, ivdd_core_ua=0.14108, vref_125_v=1.0256
+tempco fast_2v0: vref_var_mv=0.54501, ptat_dev_pct=1.8599, vce_max_v=0.77855, vbc_fwd_v=-0.21192, ileak_comp_125_na=0.18173, ileak_vb_125_na=0.17864, v_tap85_zero_c=85.072, v_tap105_zero_c=105.07, v_tap85_slope_mv_c=3.0192, v_tap105_slope_mv_c=2.8634, ivdd_core_ua=0.14431, vref_125_v=1.0256
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF maximum minus minimum from 0 to 125 C | at most 12 | 0.54487 | mV | fast_2v0 | 0.54487 | 0.54487 | met on the schematic |
-| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.861 | % | fast_2v0 | 1.861 | 1.861 | met on the schematic |
+| VREF maximum minus minimum from 0 to 125 C | at most 12 | 0.54501 | mV | fast_2v0 | 0.54501 | 0.54501 | met on the schematic |
+| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8599 | % | fast_2v0 | 1.8599 | 1.8599 | met on the schematic |
 | Largest VCE of Q1 and Q2 over 0 to 125 C (stated at 2.4 V, fast, 125 C) | at most 1.3 | 0.77855 | V | fast_2v0 | 0.77855 | 0.77855 | met on the schematic |
 | Largest forward collector-base voltage of Q1 and Q2 over 0 to 125 C (stated at 2.0 V, slow, 0 C) | at most 0.3 | -0.21192 | V | fast_2v0 | -0.21192 | -0.21192 | met on the schematic |
-| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 0.54487 | mV | fast_2v0 | 0.54487 | 0.54487 | met on the schematic (stretch) |
+| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 0.54501 | mV | fast_2v0 | 0.54501 | 0.54501 | met on the schematic (stretch) |
 
 ### stability (exit 0)
 
 ```
-stability fast_2v0 temp=125: fc_vb_hz=8487.5, pm_vb_deg=55.931, pm_deg=55.931
-row loop_pm, met on the schematic: 55.9315 deg (at least 45) at fast_2v0 temp=125; 3 values from 55.931 to 65.449
+stability fast_2v0 temp=125: fc_vb_hz=8539.2, pm_vb_deg=54.942, fc_rb_hz=25358, pm_rb_deg=86.956, pm_deg=54.942
+row loop_pm, met on the schematic: 54.9416 deg (at least 45) at fast_2v0 temp=125; 3 values from 54.942 to 65.1
 Not a sign-off. Schematic of bg_core, bg_loop, leakcomp, startup, tapmux; runs in build/crossings/fast_2v0-stability/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 55.931 | deg | fast_2v0 temp=125 | 55.931 | 65.449 | met on the schematic |
+| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 54.942 | deg | fast_2v0 temp=125 | 54.942 | 65.1 | met on the schematic |
 
 ### kick (exit 0)
 
 ```
-kick fast_2v0: rip_hi=3.6435e-05, rip_lo=-3.3833e-05, shift=2.3526e-07, d1=-1.0622e-06, d2=-1.0428e-06, d3=-1.0514e-06, d4=-1.0423e-06, vref_ripple_mv=0.070268, vref_shift_mv=0.00023526, vref_shift_signed_mv=0.00023526, dvin1_mv=-0.0010622, dvin2_mv=-0.0010428, dvin3_mv=-0.0010514, dvin4_mv=-0.0010423, dvin_max_mv=0.0010622
+kick fast_2v0: rip_hi=3.7278e-05, rip_lo=-3.4727e-05, shift=1.8926e-07, d1=-6.2338e-07, d2=-5.9403e-07, d3=-6.9688e-07, d4=-7.2076e-07, vref_ripple_mv=0.072005, vref_shift_mv=0.00018925, vref_shift_signed_mv=0.00018925, dvin1_mv=-0.00062338, dvin2_mv=-0.00059403, dvin3_mv=-0.00069688, dvin4_mv=-0.00072076, dvin_max_mv=0.00072076
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -44,7 +44,7 @@ kick fast_2v0: rip_hi=3.6435e-05, rip_lo=-3.3833e-05, shift=2.3526e-07, d1=-1.06
 ### offset (exit 0)
 
 ```
-offset fast_2v0: raw_mv=0.0312, raw_signed_mv=-0.0312, step_mv=1.4297, mm_pair_mv=0, code=0, trimmed_mv=0.7188, trimmed_signed_mv=0.7188, step_trim_mv=1.5, decisions=31, retries=0, decide_us=4.78
+offset fast_2v0: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.6875, trimmed_signed_mv=0.6875, step_trim_mv=1.5, decisions=21, retries=0, decide_us=4.78
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -53,25 +53,25 @@ offset fast_2v0: raw_mv=0.0312, raw_signed_mv=-0.0312, step_mv=1.4297, mm_pair_m
 ### startup (exit 0)
 
 ```
-startup fast_2v0: vref_settle_us=119.93, sel_vref_dev_pct=0.0983, vref_overshoot_pct=0.2697, cal_done_us=1500.1, vref_final_v=1.0254, vref_drift_mv=-0.0795
+startup fast_2v0: vref_settle_us=119.63, sel_vref_dev_pct=0.0998, vref_overshoot_pct=0.2711, cal_done_us=1500.1, vref_final_v=1.0254, vref_drift_mv=-0.0694
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 119.93 | us | fast_2v0 | 119.93 | 119.93 | met on the schematic |
+| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 119.63 | us | fast_2v0 | 119.63 | 119.63 | met on the schematic |
 | Calibration done and flag released, from the start of a 10 us supply ramp | at most 2000 | 1500.1 | us | fast_2v0 | 1500.1 | 1500.1 | met on the schematic |
 
 ### trip (exit 0)
 
 ```
-trip fast_2v0: pred85_c=85.137, t85_c=84.937, bracket85_c=0.2, err85_c=0.063, runs85=2, move85_mv=0.0007, pred105_c=105.13, t105_c=104.93, bracket105_c=0.2, err105_c=0.069, runs105=2, move105_mv=0.0004, err_c=0.069
+trip fast_2v0: pred85_c=85.137, t85_c=84.937, bracket85_c=0.2, err85_c=0.063, runs85=2, move85_mv=0.0016, pred105_c=105.13, t105_c=104.93, bracket105_c=0.2, err105_c=0.068, runs105=2, move105_mv=0.0013, err_c=0.068
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 0.069 | C | fast_2v0 | 0.069 | 0.069 | met on the schematic |
+| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 0.068 | C | fast_2v0 | 0.068 | 0.068 | met on the schematic |
 | Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 0.063 | C | fast_2v0 | 0.063 | 0.063 | met on the schematic |
-| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 0.069 | C | fast_2v0 | 0.069 | 0.069 | met on the schematic |
+| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 0.068 | C | fast_2v0 | 0.068 | 0.068 | met on the schematic |
 | Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 84.937 | C | fast_2v0 | 84.937 | 84.937 | measured on the schematic (stretch) |
 | Printed: the transistors' trip temperature at the 105 C setting, typical | no limit | 104.93 | C | fast_2v0 | 104.93 | 104.93 | measured on the schematic (stretch) |
 
@@ -80,33 +80,33 @@ trip fast_2v0: pred85_c=85.137, t85_c=84.937, bracket85_c=0.2, err85_c=0.063, ru
 ### tempco (exit 0)
 
 ```
-tempco resb_hbtw: vref_var_mv=6.2975, ptat_dev_pct=1.9858, vce_max_v=0.92647, vbc_fwd_v=-0.34525, ileak_comp_125_na=0.17042, ileak_vb_125_na=0.16525, v_tap85_zero_c=91.216, v_tap105_zero_c=111.88, ivdd_core_ua=0.14096, vref_125_v=1.0437
+tempco resb_hbtw: vref_var_mv=6.2976, ptat_dev_pct=1.9852, vce_max_v=0.92647, vbc_fwd_v=-0.34525, ileak_comp_125_na=0.16608, ileak_vb_125_na=0.16525, v_tap85_zero_c=91.216, v_tap105_zero_c=111.88, v_tap85_slope_mv_c=2.9677, v_tap105_slope_mv_c=2.8132, ivdd_core_ua=0.14427, vref_125_v=1.0437
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF maximum minus minimum from 0 to 125 C | at most 12 | 6.2975 | mV | resb_hbtw | 6.2975 | 6.2975 | met on the schematic |
-| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.9858 | % | resb_hbtw | 1.9858 | 1.9858 | met on the schematic |
+| VREF maximum minus minimum from 0 to 125 C | at most 12 | 6.2976 | mV | resb_hbtw | 6.2976 | 6.2976 | met on the schematic |
+| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.9852 | % | resb_hbtw | 1.9852 | 1.9852 | met on the schematic |
 | Largest VCE of Q1 and Q2 over 0 to 125 C (stated at 2.4 V, fast, 125 C) | at most 1.3 | 0.92647 | V | resb_hbtw | 0.92647 | 0.92647 | met on the schematic |
 | Largest forward collector-base voltage of Q1 and Q2 over 0 to 125 C (stated at 2.0 V, slow, 0 C) | at most 0.3 | -0.34525 | V | resb_hbtw | -0.34525 | -0.34525 | met on the schematic |
-| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 6.2975 | mV | resb_hbtw | 6.2975 | 6.2975 | missed on the schematic (stretch) |
+| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 6.2976 | mV | resb_hbtw | 6.2976 | 6.2976 | missed on the schematic (stretch) |
 
 ### stability (exit 0)
 
 ```
-stability resb_hbtw temp=125: fc_vb_hz=7739.1, pm_vb_deg=59.277, pm_deg=59.277
-row loop_pm, met on the schematic: 59.2772 deg (at least 45) at resb_hbtw temp=125; 3 values from 59.277 to 68.685
+stability resb_hbtw temp=125: fc_vb_hz=7782.5, pm_vb_deg=58.38, fc_rb_hz=24223, pm_rb_deg=89.026, pm_deg=58.38
+row loop_pm, met on the schematic: 58.38 deg (at least 45) at resb_hbtw temp=125; 3 values from 58.38 to 68.379
 Not a sign-off. Schematic of bg_core, bg_loop, leakcomp, startup, tapmux; runs in build/crossings/resb_hbtw-stability/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 59.277 | deg | resb_hbtw temp=125 | 59.277 | 68.685 | met on the schematic |
+| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 58.38 | deg | resb_hbtw temp=125 | 58.38 | 68.379 | met on the schematic |
 
 ### kick (exit 0)
 
 ```
-kick resb_hbtw: rip_hi=2.4008e-05, rip_lo=-2.6064e-05, shift=-2.9737e-07, d1=5.4523e-07, d2=2.554e-07, d3=1.2405e-07, d4=9.5867e-08, vref_ripple_mv=0.050072, vref_shift_mv=0.00029737, vref_shift_signed_mv=-0.00029737, dvin1_mv=0.00054522, dvin2_mv=0.0002554, dvin3_mv=0.00012405, dvin4_mv=9.5867e-05, dvin_max_mv=0.00054522
+kick resb_hbtw: rip_hi=2.4278e-05, rip_lo=-2.6466e-05, shift=-2.7498e-07, d1=6.7429e-07, d2=3.5782e-07, d3=2.8789e-07, d4=2.4587e-07, vref_ripple_mv=0.050744, vref_shift_mv=0.00027498, vref_shift_signed_mv=-0.00027498, dvin1_mv=0.00067429, dvin2_mv=0.00035781, dvin3_mv=0.00028789, dvin4_mv=0.00024587, dvin_max_mv=0.00067429
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -115,7 +115,7 @@ kick resb_hbtw: rip_hi=2.4008e-05, rip_lo=-2.6064e-05, shift=-2.9737e-07, d1=5.4
 ### offset (exit 0)
 
 ```
-offset resb_hbtw: raw_mv=0.0312, raw_signed_mv=-0.0312, step_mv=1.0547, mm_pair_mv=0, code=0, trimmed_mv=0.5312, trimmed_signed_mv=0.5312, step_trim_mv=1.125, decisions=31, retries=0, decide_us=8.5
+offset resb_hbtw: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.5625, trimmed_signed_mv=0.5625, step_trim_mv=1.25, decisions=21, retries=0, decide_us=8.5
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -124,26 +124,26 @@ offset resb_hbtw: raw_mv=0.0312, raw_signed_mv=-0.0312, step_mv=1.0547, mm_pair_
 ### startup (exit 0)
 
 ```
-startup resb_hbtw: vref_settle_us=131.01, sel_vref_dev_pct=0.0636, vref_overshoot_pct=27.815, cal_done_us=1500.1, vref_final_v=1.0384, vref_drift_mv=-0.1167
+startup resb_hbtw: vref_settle_us=138.07, sel_vref_dev_pct=0.0645, vref_overshoot_pct=28.997, cal_done_us=1500.1, vref_final_v=1.0384, vref_drift_mv=-0.1139
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 131.01 | us | resb_hbtw | 131.01 | 131.01 | met on the schematic |
+| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 138.07 | us | resb_hbtw | 138.07 | 138.07 | met on the schematic |
 | Calibration done and flag released, from the start of a 10 us supply ramp | at most 2000 | 1500.1 | us | resb_hbtw | 1500.1 | 1500.1 | met on the schematic |
 
 ### trip (exit 1)
 
 ```
-trip resb_hbtw: pred85_c=91.278, t85_c=91.078, bracket85_c=0.2, err85_c=6.078, runs85=2, move85_mv=0.0011, pred105_c=111.93, t105_c=111.73, bracket105_c=0.2, err105_c=6.733, runs105=2, move105_mv=0.0006, err_c=6.733
+trip resb_hbtw: pred85_c=91.277, t85_c=91.077, bracket85_c=0.2, err85_c=6.077, runs85=2, move85_mv=0.0022, pred105_c=111.94, t105_c=111.73, bracket105_c=0.2, err105_c=6.735, runs105=2, move105_mv=0.0021, err_c=6.735
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 6.733 | C | resb_hbtw | 6.733 | 6.733 | missed on the schematic |
-| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 6.078 | C | resb_hbtw | 6.078 | 6.078 | missed on the schematic |
-| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 6.733 | C | resb_hbtw | 6.733 | 6.733 | missed on the schematic |
-| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 91.078 | C | resb_hbtw | 91.078 | 91.078 | measured on the schematic (stretch) |
+| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 6.735 | C | resb_hbtw | 6.735 | 6.735 | missed on the schematic |
+| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 6.077 | C | resb_hbtw | 6.077 | 6.077 | missed on the schematic |
+| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 6.735 | C | resb_hbtw | 6.735 | 6.735 | missed on the schematic |
+| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 91.077 | C | resb_hbtw | 91.077 | 91.077 | measured on the schematic (stretch) |
 | Printed: the transistors' trip temperature at the 105 C setting, typical | no limit | 111.73 | C | resb_hbtw | 111.73 | 111.73 | measured on the schematic (stretch) |
 
 ## resw_hbtb
@@ -151,33 +151,33 @@ trip resb_hbtw: pred85_c=91.278, t85_c=91.078, bracket85_c=0.2, err85_c=6.078, r
 ### tempco (exit 0)
 
 ```
-tempco resw_hbtb: vref_var_mv=5.6333, ptat_dev_pct=1.8615, vce_max_v=0.96624, vbc_fwd_v=-0.41213, ileak_comp_125_na=0.18846, ileak_vb_125_na=0.18231, v_tap85_zero_c=79.76, v_tap105_zero_c=99.139, ivdd_core_ua=0.084835, vref_125_v=1.0072
+tempco resw_hbtb: vref_var_mv=5.633, ptat_dev_pct=1.8605, vce_max_v=0.96624, vbc_fwd_v=-0.41213, ileak_comp_125_na=0.18276, ileak_vb_125_na=0.18231, v_tap85_zero_c=79.76, v_tap105_zero_c=99.139, v_tap85_slope_mv_c=3.063, v_tap105_slope_mv_c=2.9088, ivdd_core_ua=0.087068, vref_125_v=1.0072
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF maximum minus minimum from 0 to 125 C | at most 12 | 5.6333 | mV | resw_hbtb | 5.6333 | 5.6333 | met on the schematic |
-| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8615 | % | resw_hbtb | 1.8615 | 1.8615 | met on the schematic |
+| VREF maximum minus minimum from 0 to 125 C | at most 12 | 5.633 | mV | resw_hbtb | 5.633 | 5.633 | met on the schematic |
+| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8605 | % | resw_hbtb | 1.8605 | 1.8605 | met on the schematic |
 | Largest VCE of Q1 and Q2 over 0 to 125 C (stated at 2.4 V, fast, 125 C) | at most 1.3 | 0.96624 | V | resw_hbtb | 0.96624 | 0.96624 | met on the schematic |
 | Largest forward collector-base voltage of Q1 and Q2 over 0 to 125 C (stated at 2.0 V, slow, 0 C) | at most 0.3 | -0.41213 | V | resw_hbtb | -0.41213 | -0.41213 | met on the schematic |
-| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 5.6333 | mV | resw_hbtb | 5.6333 | 5.6333 | missed on the schematic (stretch) |
+| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 5.633 | mV | resw_hbtb | 5.633 | 5.633 | missed on the schematic (stretch) |
 
 ### stability (exit 0)
 
 ```
-stability resw_hbtb temp=125: fc_vb_hz=5497.6, pm_vb_deg=71.391, pm_deg=71.391
-row loop_pm, met on the schematic: 71.3909 deg (at least 45) at resw_hbtb temp=125; 3 values from 71.391 to 79.757
+stability resw_hbtb temp=125: fc_vb_hz=5538.6, pm_vb_deg=70.325, fc_rb_hz=16607, pm_rb_deg=84.076, pm_deg=70.325
+row loop_pm, met on the schematic: 70.3251 deg (at least 45) at resw_hbtb temp=125; 3 values from 70.325 to 74.715
 Not a sign-off. Schematic of bg_core, bg_loop, leakcomp, startup, tapmux; runs in build/crossings/resw_hbtb-stability/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 71.391 | deg | resw_hbtb temp=125 | 71.391 | 79.757 | met on the schematic |
+| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 70.325 | deg | resw_hbtb temp=125 | 70.325 | 74.715 | met on the schematic |
 
 ### kick (exit 0)
 
 ```
-kick resw_hbtb: rip_hi=2.2754e-05, rip_lo=-2.1835e-05, shift=-9.3915e-07, d1=7.2318e-07, d2=-4.7192e-06, d3=-7.5216e-06, d4=-8.8335e-06, vref_ripple_mv=0.044589, vref_shift_mv=0.00093915, vref_shift_signed_mv=-0.00093915, dvin1_mv=0.00072318, dvin2_mv=-0.0047192, dvin3_mv=-0.0075216, dvin4_mv=-0.0088335, dvin_max_mv=0.0088335
+kick resw_hbtb: rip_hi=2.2903e-05, rip_lo=-2.4021e-05, shift=-1.6281e-06, d1=1.8746e-06, d2=-3.8626e-06, d3=-6.9454e-06, d4=-8.4912e-06, vref_ripple_mv=0.046925, vref_shift_mv=0.0016281, vref_shift_signed_mv=-0.0016281, dvin1_mv=0.0018746, dvin2_mv=-0.0038626, dvin3_mv=-0.0069454, dvin4_mv=-0.0084912, dvin_max_mv=0.0084912
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -186,7 +186,7 @@ kick resw_hbtb: rip_hi=2.2754e-05, rip_lo=-2.1835e-05, shift=-9.3915e-07, d1=7.2
 ### offset (exit 0)
 
 ```
-offset resw_hbtb: raw_mv=0.0312, raw_signed_mv=-0.0312, step_mv=1.0703, mm_pair_mv=0, code=0, trimmed_mv=0.5312, trimmed_signed_mv=0.5312, step_trim_mv=1.125, decisions=31, retries=0, decide_us=12.49
+offset resw_hbtb: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.5625, trimmed_signed_mv=0.5625, step_trim_mv=1.25, decisions=21, retries=0, decide_us=12.49
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -195,24 +195,24 @@ offset resw_hbtb: raw_mv=0.0312, raw_signed_mv=-0.0312, step_mv=1.0703, mm_pair_
 ### startup (exit 0)
 
 ```
-startup resw_hbtb: vref_settle_us=268.75, sel_vref_dev_pct=0.0451, vref_overshoot_pct=42.152, cal_done_us=1500.1, vref_final_v=1.0112, vref_drift_mv=-0.1861
+startup resw_hbtb: vref_settle_us=301.39, sel_vref_dev_pct=0.0486, vref_overshoot_pct=43.122, cal_done_us=1500.1, vref_final_v=1.0112, vref_drift_mv=-0.188
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 268.75 | us | resw_hbtb | 268.75 | 268.75 | met on the schematic |
+| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 301.39 | us | resw_hbtb | 301.39 | 301.39 | met on the schematic |
 | Calibration done and flag released, from the start of a 10 us supply ramp | at most 2000 | 1500.1 | us | resw_hbtb | 1500.1 | 1500.1 | met on the schematic |
 
 ### trip (exit 0)
 
 ```
-trip resw_hbtb: pred85_c=79.85, t85_c=79.65, bracket85_c=0.2, err85_c=5.35, runs85=2, move85_mv=0.011, pred105_c=99.219, t105_c=99.019, bracket105_c=0.2, err105_c=5.981, runs105=2, move105_mv=0.0082, err_c=5.981
+trip resw_hbtb: pred85_c=79.849, t85_c=79.649, bracket85_c=0.2, err85_c=5.351, runs85=2, move85_mv=0.0149, pred105_c=99.219, t105_c=99.019, bracket105_c=0.2, err105_c=5.981, runs105=2, move105_mv=0.0171, err_c=5.981
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 5.981 | C | resw_hbtb | 5.981 | 5.981 | met on the schematic |
-| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 5.35 | C | resw_hbtb | 5.35 | 5.35 | met on the schematic |
+| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 5.351 | C | resw_hbtb | 5.351 | 5.351 | met on the schematic |
 | Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 5.981 | C | resw_hbtb | 5.981 | 5.981 | met on the schematic |
-| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 79.65 | C | resw_hbtb | 79.65 | 79.65 | measured on the schematic (stretch) |
+| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 79.649 | C | resw_hbtb | 79.649 | 79.649 | measured on the schematic (stretch) |
 | Printed: the transistors' trip temperature at the 105 C setting, typical | no limit | 99.019 | C | resw_hbtb | 99.019 | 99.019 | measured on the schematic (stretch) |

@@ -72,3 +72,8 @@ A start-up that brings VB in from below must also charge the trip string's taps 
 depend on where the release falls, and hold c2 near its working point (c1) rather than at
 the supply, so that the loop takes over without an integrator to slew. Until then the held
 start at slow stays at 490 us (with c1 at its leakage point, 593 us, over the row).
+
+**Later:** design note 72 (the tap charge at start-up): the tap capacitors are 1 pF each;
+the held start reads 309.4 / 341.6 us at typ / slow (see note 72 for fast), and the start-up
+bench's ramp start is slower (400.0 us at slow against 289), VREF coming in from above as
+the overshoot overcharges the smaller taps.
