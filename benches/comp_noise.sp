@@ -58,17 +58,13 @@
 *   ends with the bandgap far from settled (its start-up takes some 100 us), and fails the checks without a
 *   failed transient; the next seed is then tried. A check that fails for every seed stops
 *   the deck with an error and no figure.
-* ra and rb are seeded at VB's value, where leakcomp's amplifier holds them, and the
-* amplifier's output (xlc.g) is left to Newton, with itl1 = 500 as in the stability bench,
-* and itl2 = 500 for the clock walk (with 50 its step at 0.26 V stopped at slow): a transient
-* cannot settle the common gate's charge in the cold (design note 68).
 * Sparse solver: KLU gives wrong .noise results. gmin = 1e-15 S as in tempco.
-.option sparse gmin=1e-15 itl1=500 itl2=500
+.option sparse gmin=1e-15
 Vdd vdd_s 0 DC {vdd} PWL(0 0 10u {vdd})
 Rvdd vdd_s vdd 10
 Xcore c1 c2 vb e tt ct85 ct105 ra rb vdd 0 bg_core
-Xloop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd 0 bg_loop
-Xlc ra rb rb vb ib_lc 0 leakcomp
+Xloop c1 c2 vb tt ib_cmp ib_trim vdd 0 bg_loop
+Xlc ra rb vb vdd 0 leakcomp
 Xsu vb c2 vdd 0 startup
 * the tap at the trip: VREF behind the string's Thevenin resistance (kit rhigh, 17.8 MOhm)
 Xrth vb t85 0 rhigh w=0.5u l=200u b=29
@@ -120,7 +116,7 @@ Rlxn vdd xcmp.xn 1G noisy=0
 + ns_cl1m=0 ns_cl2m=0 ns_cxa=0 ns_cxb=0 ns_cxc=0 ns_cx1m=0 ns_cx2m=0 ns_cx3m=0 ns_cx4m=0
 + ns_cfa=0 ns_cga=0 ns_cfb=0 ns_cgb=0 ns_ctrsn=0 ns_csa0=0 ns_csa1=0 ns_csa2=0 ns_csa3=0
 + ns_csa4=0 ns_csah=0 ns_csb0=0 ns_csb1=0 ns_csb2=0 ns_csb3=0 ns_csb4=0 ns_csbh=0
-+ ns_out=0 ns_outb=0 ns_vld=0 ns_vdd=0 ns_iblc=0 ns_rc=0
++ ns_out=0 ns_outb=0 ns_vld=0 ns_vdd=0
 .nodeset v(c1)={ns_c1} v(c2)={ns_c2} v(vb)={ns_vb} v(e)={ns_e} v(xcore.e2)={ns_e2}
 .nodeset v(tt)={ns_tt} v(ra)={ns_ra} v(rb)={ns_rb} v(ib_cmp)={ns_ibc}
 .nodeset v(ib_trim)={ns_ibt} v(xloop.nb)={ns_nb} v(xloop.nc)={ns_nc} v(xloop.t1)={ns_t1}
@@ -140,12 +136,11 @@ Rlxn vdd xcmp.xn 1G noisy=0
 .nodeset v(xcmp.sb0)={ns_csb0} v(xcmp.sb1)={ns_csb1} v(xcmp.sb2)={ns_csb2}
 .nodeset v(xcmp.sb3)={ns_csb3} v(xcmp.sb4)={ns_csb4} v(xcmp.sbh)={ns_csbh}
 .nodeset v(out)={ns_out} v(outb)={ns_outb} v(vld)={ns_vld} v(vdd)={ns_vdd}
-.nodeset v(ib_lc)={ns_iblc} v(xcore.rc)={ns_rc}
 .control
-set nsn = ( c1 c2 vb e xcore.e2 tt vb vb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x ct85 ct105 t85 inph inp inn xmux.ts xmux.vi ib_lc xcore.rc xcmp.p xcmp.q xcmp.xp xcmp.xn xcmp.tl xcmp.tb xcmp.ip xcmp.in xcmp.sp xcmp.sn xcmp.sg xcmp.l1m xcmp.l2m xcmp.xa xcmp.xb xcmp.xc xcmp.x1m xcmp.x2m xcmp.x3m xcmp.x4m xcmp.fa xcmp.ga xcmp.fb xcmp.gb xcmp.trsn xcmp.sa0 xcmp.sa1 xcmp.sa2 xcmp.sa3 xcmp.sa4 xcmp.sah xcmp.sb0 xcmp.sb1 xcmp.sb2 xcmp.sb3 xcmp.sb4 xcmp.sbh out outb vld vdd )
-set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_ct85 ns_ct105 ns_t85 ns_inph ns_inp ns_inn ns_mts ns_mvi ns_iblc ns_rc ns_cp ns_cq ns_cxp ns_cxn ns_ctl ns_ctb ns_cip ns_cin ns_csp ns_csn ns_csg ns_cl1m ns_cl2m ns_cxa ns_cxb ns_cxc ns_cx1m ns_cx2m ns_cx3m ns_cx4m ns_cfa ns_cga ns_cfb ns_cgb ns_ctrsn ns_csa0 ns_csa1 ns_csa2 ns_csa3 ns_csa4 ns_csah ns_csb0 ns_csb1 ns_csb2 ns_csb3 ns_csb4 ns_csbh ns_out ns_outb ns_vld ns_vdd )
-* nodes 1 to 29 are the bandgap's, the tap's and the multiplexer's; 30 on the comparator's
-set nmain = 29
+set nsn = ( c1 c2 vb e xcore.e2 tt ra rb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x ct85 ct105 t85 inph inp inn xmux.ts xmux.vi xcmp.p xcmp.q xcmp.xp xcmp.xn xcmp.tl xcmp.tb xcmp.ip xcmp.in xcmp.sp xcmp.sn xcmp.sg xcmp.l1m xcmp.l2m xcmp.xa xcmp.xb xcmp.xc xcmp.x1m xcmp.x2m xcmp.x3m xcmp.x4m xcmp.fa xcmp.ga xcmp.fb xcmp.gb xcmp.trsn xcmp.sa0 xcmp.sa1 xcmp.sa2 xcmp.sa3 xcmp.sa4 xcmp.sah xcmp.sb0 xcmp.sb1 xcmp.sb2 xcmp.sb3 xcmp.sb4 xcmp.sbh out outb vld vdd )
+set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_ct85 ns_ct105 ns_t85 ns_inph ns_inp ns_inn ns_mts ns_mvi ns_cp ns_cq ns_cxp ns_cxn ns_ctl ns_ctb ns_cip ns_cin ns_csp ns_csn ns_csg ns_cl1m ns_cl2m ns_cxa ns_cxb ns_cxc ns_cx1m ns_cx2m ns_cx3m ns_cx4m ns_cfa ns_cga ns_cfb ns_cgb ns_ctrsn ns_csa0 ns_csa1 ns_csa2 ns_csa3 ns_csa4 ns_csah ns_csb0 ns_csb1 ns_csb2 ns_csb3 ns_csb4 ns_csbh ns_out ns_outb ns_vld ns_vdd )
+* nodes 1 to 27 are the bandgap's, the tap's and the multiplexer's; 28 on the comparator's
+set nmain = 27
 * a point that Newton, gmin and source stepping all miss lands 1 ns after zero
 optran 1 1 1 1e-9 1e-6 1e-6
 * the bench's temperature (signoff's .temp), read from a device after a 2 ns run
@@ -416,8 +411,7 @@ foreach pass 1 2
           op
           * every node against the clock walk's end, within twice Newton's own tolerance
           * (reltol x |v| + vntol, reltol = 1e-4): the worst ratio must stay below 1; the nodes that
-          * carry fA to pA alone (the leakage compensation's ra and rb, the start-up's stack, the
-          * replica collectors' rc), which
+          * carry fA to pA alone (the leakage compensation's ra and rb, the start-up's stack), which
           * Newton's current test leaves loose, within 1 mV
           let dmain = 0
           let dcmp = 0
@@ -430,7 +424,7 @@ foreach pass 1 2
             set nd = $nsn[$&i]
             let d = abs(v($nd) - {$cwplot}.cwv[i-1])
             let r = d / (2e-4*abs(v($nd)) + 2e-6)
-            if (i eq 7) or (i eq 8) or (i eq 17) or (i eq 18) or (i eq 19) or (i eq 29)
+            if (i eq 7) or (i eq 8) or (i eq 17) or (i eq 18) or (i eq 19)
               let r = d / 1e-3
             end
             if r gt rmax

@@ -30,8 +30,8 @@ Vdd vdd_s 0 DC {vdd}
 Rvdd vdd_s vdd 10
 
 xcore c1 c2 vb e tt t85 t105 ra rb vdd 0 bg_core
-xloop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd 0 bg_loop
-xlc   ra rb rb vb ib_lc 0 leakcomp
+xloop c1 c2 vb tt ib_cmp ib_trim vdd 0 bg_loop
+xlc   ra rb vb vdd 0 leakcomp
 xsu   vb c2 vdd 0 startup
 xmux  t85 t105 vb inp inn en85 en85b en105 en105b cal calb trk trkb vdd 0 tapmux
 

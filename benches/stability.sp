@@ -8,10 +8,7 @@
 *   Q1/Q2's bases, the start-up's gate and the tapmux are fed.
 * Loop 2, at tt: M6 (bg_loop) drives the trip segment and RP (bg_core): the local loop
 *   Q1 -> M3 -> M6 -> RT/RP -> e -> Q1 inside the core.
-* Loop 3, at rb: leakcomp's amplifier drives the common gate, the replica PMOS MPb and CC
-*   drive rb (with the replica set B, bg_core), and rb feeds the amplifier's sense pin rbs
-*   (a = rb, b = rbs). Its pole at rb moves with the leakage (MPb's gm, fA to nA).
-* The temperature is signoff's.
+* leakcomp holds no loop (a diode and its copy). The temperature is signoff's.
 * The operating point is a true DC solution (design note 10): a start-up transient from
 * zero at 0 C seeds a node set, `dc temp 0 125 1` walks to the bench's temperature, the
 * walk's point there seeds the node set again and Newton converges on it; where Newton
@@ -26,22 +23,17 @@
 * The loads are tempco's: the tapmux (t85 selected, its control pins from DC sources
 * through 1 kOhm), the comparator's input gates, its bias pins as diode-connected
 * sg13_hv_nmos. The tapmux's isolation resistor and hold capacitor on vb are fed (b side).
-* Figure: pm_deg, the smallest phase margin of the three loops (also pm_vb_deg, pm_tt_deg,
-* pm_rb_deg, and the crossover frequencies).
-* ra and rb are seeded at VB's value, where leakcomp's amplifier holds them, and the
-* amplifier's output (xlc.g) is left to Newton: a transient cannot settle the common gate's
-* charge in the cold (it moves as fast as fA of leakage charge CC: design note 68).
-* itl1 = 500: from the seed, Newton walks the common gate to its DC value in steps of about
-* nVT (MPb carries fA), more than the default 100 (note 68).
+* Figure: pm_deg, the smaller phase margin of the two loops (also pm_vb_deg, pm_tt_deg,
+* and the crossover frequencies).
 
-.option gmin=1e-15 itl1=500
+.option gmin=1e-15
 
 Vdd vdd_s 0 DC {vdd} PWL(0 0 10u {vdd})
 Rvdd vdd_s vdd 10
 
 xcore c1 c2 vb e tt t85 t105 ra rb vdd 0 bg_core
-xloop c1 c2 vba tta ib_cmp ib_trim ib_lc vdd 0 bg_loop
-xlc   ra rb rbs vba ib_lc 0 leakcomp
+xloop c1 c2 vba tta ib_cmp ib_trim vdd 0 bg_loop
+xlc   ra rb vba vdd 0 leakcomp
 xsu   vb c2 vdd 0 startup
 xmux  t85 t105 vb inp inn en85 en85b en105 en105b cal calb trk trkb vdd 0 tapmux
 
@@ -50,8 +42,6 @@ Vzv vb vba DC 0 AC 0
 Izv 0 vba DC 0 AC 0
 Vzt tt tta DC 0 AC 0
 Izt 0 tta DC 0 AC 0
-Vzl rbs rb DC 0 AC 0
-Izl 0 rb DC 0 AC 0
 
 * ---- tapmux control (en85 = 1, en105 = 0, cal = 0, trk = 1) and comparator loads, as in tempco
 Ve85  se85  0 DC {vdd}
@@ -91,7 +81,7 @@ cw_ibt ib_trim 0 5f
 * transient uses uic and ignores it)
 .param ns_c1=0 ns_c2=0 ns_vb=0 ns_e=0 ns_e2=0 ns_tt=0 ns_ra=0 ns_rb=0 ns_ibc=0 ns_ibt=0
 + ns_nb=0 ns_nc=0 ns_t1=0 ns_t2=0 ns_t3=0 ns_t4=0 ns_s1=0 ns_s2=0 ns_x=0 ns_t85=0
-+ ns_t105=0 ns_inp=0 ns_inn=0 ns_ts=0 ns_vi=0 ns_vba=0 ns_tta=0 ns_vdd=0 ns_iblc=0 ns_rc=0
++ ns_t105=0 ns_inp=0 ns_inn=0 ns_ts=0 ns_vi=0 ns_vba=0 ns_tta=0 ns_vdd=0
 .nodeset v(c1)={ns_c1} v(c2)={ns_c2} v(vb)={ns_vb} v(e)={ns_e} v(xcore.e2)={ns_e2}
 .nodeset v(tt)={ns_tt} v(ra)={ns_ra} v(rb)={ns_rb} v(ib_cmp)={ns_ibc}
 .nodeset v(ib_trim)={ns_ibt} v(xloop.nb)={ns_nb} v(xloop.nc)={ns_nc} v(xloop.t1)={ns_t1}
@@ -99,11 +89,10 @@ cw_ibt ib_trim 0 5f
 .nodeset v(xsu.s2)={ns_s2} v(xsu.x)={ns_x} v(t85)={ns_t85} v(t105)={ns_t105}
 .nodeset v(inp)={ns_inp} v(inn)={ns_inn} v(xmux.ts)={ns_ts} v(xmux.vi)={ns_vi}
 .nodeset v(vba)={ns_vba} v(tta)={ns_tta} v(vdd)={ns_vdd}
-.nodeset v(ib_lc)={ns_iblc} v(xcore.rc)={ns_rc}
 
 .control
-set nsn = ( c1 c2 vb e xcore.e2 tt vb vb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi vba tta vdd ib_lc xcore.rc )
-set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi ns_vba ns_tta ns_vdd ns_iblc ns_rc )
+set nsn = ( c1 c2 vb e xcore.e2 tt ra rb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi vba tta vdd )
+set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi ns_vba ns_tta ns_vdd )
 * the bench's temperature (signoff's .temp), read from a device after a 2 ns run
 tran 1n 2n uic
 let tb = @rvdd[temp]
@@ -259,53 +248,10 @@ end
 * the tt loop's largest gain over the band: a loop whose gain stays below unity at every
 * frequency cannot oscillate and asks for no margin (its phase is then not a margin)
 let pk_tt_db = db(vecmax(magt))
-set pmtt = "$&pm_tt_deg"
-set pktt = "$&pk_tt_db"
-set fctt = "$&fc_tt_hz"
-set gtt = "$&dc_gain_tt_db"
-alter @Izt[acmag] = 0
-* ---- loop 3: rb, leakcomp's amplifier -> common gate -> replica PMOS -> rb
-alter @Vzl[acmag] = 1
-ac dec 20 0.01 100meg
-let tv = -v(rb)/v(rbs)
-set aclc = "$curplot"
-alter @Vzl[acmag] = 0
-alter @Izl[acmag] = 1
-ac dec 20 0.01 100meg
-let ti = (1 + i(Vzl))/(-i(Vzl))
-let tv5 = {$aclc}.tv
-let t = (tv5*ti - 1)/(tv5 + ti + 2)
-let magt = mag(t)
-let phd = cph(t)*180/pi
-let n = length(magt)
-let k = 1
-let pm_lc_deg = -1
-let fc_lc_hz = 0
-let dc_gain_lc_db = db(magt[0])
-while k lt n
-  if magt[k] lt 1
-    if magt[k-1] ge 1
-      let fr = (magt[k-1] - 1)/(magt[k-1] - magt[k])
-      let pm_lc_deg = 180 + phd[k-1] + fr*(phd[k] - phd[k-1])
-      let fc_lc_hz = real(frequency[k-1]) + fr*(real(frequency[k]) - real(frequency[k-1]))
-      let k = n
-    end
-  end
-  let k = k + 1
-end
-let pk_lc_db = db(vecmax(magt))
-set pmlc = "$&pm_lc_deg"
-set fclc = "$&fc_lc_hz"
-set glc = "$&dc_gain_lc_db"
-set pklc = "$&pk_lc_db"
-let pm_tt_deg = $pmtt
-let fc_tt_hz = $fctt
-let dc_gain_tt_db = $gtt
-let pk_tt_db = $pktt
 let pm_vb_deg = $pmvb
 let pm_deg = pm_vb_deg
 if pm_tt_deg ge 0
-  if pm_tt_deg lt pm_deg
+  if pm_tt_deg lt pm_vb_deg
     let pm_deg = pm_tt_deg
   end
 else
@@ -314,18 +260,7 @@ else
     let pm_deg = -1
   end
 end
-* the rb loop alike: its margin joins the minimum; gain above unity without a crossing
-* claims none
-if pm_lc_deg ge 0
-  if pm_lc_deg lt pm_deg
-    let pm_deg = pm_lc_deg
-  end
-else
-  if pk_lc_db ge 0
-    let pm_deg = -1
-  end
-end
-echo "info: dc loop gain vb $gvb dB, tt $&dc_gain_tt_db dB, rb $glc dB; largest tt loop gain $&pk_tt_db dB, rb $pklc dB"
+echo "info: dc loop gain vb $gvb dB, tt $&dc_gain_tt_db dB; largest tt loop gain $&pk_tt_db dB"
 echo "fc_vb_hz = $fcvb"
 echo "pm_vb_deg = $&pm_vb_deg"
 if pm_tt_deg ge 0
@@ -333,12 +268,6 @@ if pm_tt_deg ge 0
   echo "pm_tt_deg = $&pm_tt_deg"
 else
   echo "info: the tt loop has no unity-gain crossing (largest gain $&pk_tt_db dB)"
-end
-if pm_lc_deg ge 0
-  echo "fc_rb_hz = $&fc_lc_hz"
-  echo "pm_rb_deg = $&pm_lc_deg"
-else
-  echo "info: the rb loop has no unity-gain crossing (largest gain $pklc dB)"
 end
 echo "pm_deg = $&pm_deg"
 .endc

@@ -19,28 +19,21 @@
 * gmin = 1e-15 S: with ngspice's default 1e-12 S across every junction, the replica and
 * base-node leakage at low temperature is the simulator's conductance, not the model's
 * (design note 11).
-* ra and rb are seeded at VB's value, where leakcomp's amplifier holds them, and the
-* amplifier's output (xlc.g) is left to Newton: a 3 ms transient cannot settle the common
-* gate in the cold (it moves as fast as fA of leakage charge leakcomp's CC), and from the
-* transient's value Newton does not converge. itl1 = 500: from the seed, Newton walks the
-* common gate to its DC value in steps of about nVT (MPb carries fA), more than the
-* default 100 iterations (design note 68). Where that walk fails a check (two mismatch
-* samples of ten at typ), it is walked again with ra and rb seeded 20 mV below VB.
 * Figures: vref_var_mv, ptat_dev_pct, vce_max_v, vbc_fwd_v, ileak_comp_125_na,
 * ileak_vb_125_na, v_tap85_zero_c, v_tap105_zero_c, ivdd_core_ua (27 C), vref_125_v, and
 * v_tap85_slope_mv_c, v_tap105_slope_mv_c: the slope of v(tap) - VREF over the 1 C step
 * that holds the crossing (mV/C), which turns a residual offset into degrees.
 
-.option gmin=1e-15 itl1=500
+.option gmin=1e-15
 
 Vdd vdd_s 0 DC {vdd} PWL(0 0 10u {vdd})
 Rvdd vdd_s vdd 10
 
 xcore c1 c2 vb e tt t85 t105 ra rb vdd 0 bg_core
-xloop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd 0 bg_loop
+xloop c1 c2 vb tt ib_cmp ib_trim vdd 0 bg_loop
 * ammeter (measurement only): the current leakcomp takes out of vb
 Vlc vb vb_lc DC 0
-xlc   ra rb rb vb_lc ib_lc 0 leakcomp
+xlc   ra rb vb_lc vdd 0 leakcomp
 xsu   vb c2 vdd 0 startup
 xmux  t85 t105 vb inp inn en85 en85b en105 en105b cal calb trk trkb vdd 0 tapmux
 
@@ -84,19 +77,16 @@ cw_ibt ib_trim 0 5f
 * parameters are zero until then; the transients use uic and ignore it)
 .param ns_c1=0 ns_c2=0 ns_vb=0 ns_e=0 ns_e2=0 ns_tt=0 ns_ra=0 ns_rb=0 ns_ibc=0 ns_ibt=0
 + ns_nb=0 ns_nc=0 ns_t1=0 ns_t2=0 ns_t3=0 ns_t4=0 ns_s1=0 ns_s2=0 ns_x=0 ns_t85=0
-+ ns_t105=0 ns_inp=0 ns_inn=0 ns_ts=0 ns_vi=0 ns_iblc=0 ns_rc=0
++ ns_t105=0 ns_inp=0 ns_inn=0 ns_ts=0 ns_vi=0
 .nodeset v(c1)={ns_c1} v(c2)={ns_c2} v(vb)={ns_vb} v(e)={ns_e} v(xcore.e2)={ns_e2}
 .nodeset v(tt)={ns_tt} v(ra)={ns_ra} v(rb)={ns_rb} v(ib_cmp)={ns_ibc}
 .nodeset v(ib_trim)={ns_ibt} v(xloop.nb)={ns_nb} v(xloop.nc)={ns_nc} v(xloop.t1)={ns_t1}
 .nodeset v(xloop.t2)={ns_t2} v(xloop.t3)={ns_t3} v(xloop.t4)={ns_t4} v(xsu.s1)={ns_s1}
 .nodeset v(xsu.s2)={ns_s2} v(xsu.x)={ns_x} v(t85)={ns_t85} v(t105)={ns_t105}
 .nodeset v(inp)={ns_inp} v(inn)={ns_inn} v(xmux.ts)={ns_ts} v(xmux.vi)={ns_vi}
-.nodeset v(ib_lc)={ns_iblc} v(xcore.rc)={ns_rc}
 .control
-* the walk is tried again from a second seed if the first fails its checks (tempco_grid)
-set walk_retry
-set nsn = ( c1 c2 vb e xcore.e2 tt vb vb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi ib_lc xcore.rc )
-set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi ns_iblc ns_rc )
+set nsn = ( c1 c2 vb e xcore.e2 tt ra rb ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi )
+set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ra ns_rb ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi )
 set ilc_expr = "i(vlc)"
 .endc
 .include benches/tempco_grid.inc

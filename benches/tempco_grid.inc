@@ -46,24 +46,6 @@ while j lt 3
   destroy $curplot
   let j = j + 1
 end
-* The walk, tried once more from a second seed where the including deck asks for it
-* ($walk_retry, tempco): a walk that fails a check below is repeated with the replica nodes
-* ra and rb seeded 20 mV below the 0 C state's VB (design note 68: with leakcomp's amplifier
-* the first seed, at VB, lands on the core's zero state for some mismatch samples, the
-* second for the nominal circuit at typ and slow). Every check applies to the walk kept.
-let nattempt = 1
-if $?walk_retry
-  let nattempt = 2
-end
-let attempt = 0
-let ok = 0
-while (ok eq 0) and (attempt lt nattempt)
-if attempt eq 1
-  echo "info: the walk from the first seed failed a check; walked again with ra and rb seeded 20 mV below VB"
-  let rsd = const.trvb[2] - 0.02
-  alterparam ns_ra = $&rsd
-  alterparam ns_rb = $&rsd
-end
 reset
 dc temp 0 125 1
 let nt = length(v(vb))
@@ -119,8 +101,6 @@ echo "info: KCL checks: largest drop across the isolation resistor $&isou uV, sm
 * ok stays 0 if any check could not be computed
 let ok = 0
 let ok = (nt eq 126) * (isodrop lt 1e-4) * (ttmin gt 0.1) * (jumpmax lt 2e-5) * (dtrmax lt 1e-4)
-let attempt = attempt + 1
-end
 if ok eq 0
   echo "Error: the DC operating point failed a check (see the info lines above); no figure is printed"
 else
@@ -190,12 +170,10 @@ else
   let rb125 = rbvec[125]
   let rbc1 = v(c1)[125] - v(vb)[125]
   let rbc2 = v(c2)[125] - v(vb)[125]
-  let rcvec = v(xcore.rc)
-  let rcb125 = rcvec[125] - rb125
   echo "info: vref at 0/27/125 C: $&v0 $&v27 $&v125 V; v(c2)-v(c1) from $&dmin to $&dmax V"
   echo "info: v(inp)-v(inn) (t85 selected) at 85 C $&pn85 mV, at 125 C $&pn125 mV"
   echo "info: 125 C: leakage into VB $&ileak_vb_125_na nA (Q1 + Q2 collector-base $&ilq125 nA, M5 drain-well $&ilm125 nA); compensation takes $&ileak_comp_125_na nA"
-  echo "info: 125 C: real collector-base reverse bias Q1 $&rbc1 V, Q2 $&rbc2 V; replica nodes ra $&ra125 V, rb $&rb125 V; replica collector-base reverse bias $&rcb125 V"
+  echo "info: 125 C: real collector-base reverse bias Q1 $&rbc1 V, Q2 $&rbc2 V; replica nodes ra $&ra125 V, rb $&rb125 V"
   echo "vref_var_mv = $&vref_var_mv"
   echo "ptat_dev_pct = $&ptat_dev_pct"
   echo "vce_max_v = $&vce_max_v"

@@ -30,12 +30,10 @@ Vdd vdd_s 0 DC {vdd} PWL(0 0 10u {vdd})
 Rvdd vdd_s vdd 10
 
 xcore c1 c2 vb e tt t85 t105 ra rb vdd 0 bg_core
-xloop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd 0 bg_loop
-* no leakcomp: the replica sets' outputs to vss through ammeters, and the output that feeds
-* leakcomp's amplifier (ib_lc) on vdd, where it carries nothing
+xloop c1 c2 vb tt ib_cmp ib_trim vdd 0 bg_loop
+* no leakcomp: the replica sets' outputs to vss through ammeters
 Vra ra 0 DC 0
 Vrb rb 0 DC 0
-Vlcb ib_lc vdd DC 0
 xsu   vb c2 vdd 0 startup
 xmux  t85 t105 vb inp inn en85 en85b en105 en105b cal calb trk trkb vdd 0 tapmux
 
@@ -79,17 +77,16 @@ cw_ibt ib_trim 0 5f
 * parameters are zero until then; the transients use uic and ignore it)
 .param ns_c1=0 ns_c2=0 ns_vb=0 ns_e=0 ns_e2=0 ns_tt=0 ns_ibc=0 ns_ibt=0 ns_nb=0 ns_nc=0
 + ns_t1=0 ns_t2=0 ns_t3=0 ns_t4=0 ns_s1=0 ns_s2=0 ns_x=0 ns_t85=0 ns_t105=0 ns_inp=0
-+ ns_inn=0 ns_ts=0 ns_vi=0 ns_rc=0
++ ns_inn=0 ns_ts=0 ns_vi=0
 .nodeset v(c1)={ns_c1} v(c2)={ns_c2} v(vb)={ns_vb} v(e)={ns_e} v(xcore.e2)={ns_e2}
 .nodeset v(tt)={ns_tt} v(ib_cmp)={ns_ibc}
 .nodeset v(ib_trim)={ns_ibt} v(xloop.nb)={ns_nb} v(xloop.nc)={ns_nc} v(xloop.t1)={ns_t1}
 .nodeset v(xloop.t2)={ns_t2} v(xloop.t3)={ns_t3} v(xloop.t4)={ns_t4} v(xsu.s1)={ns_s1}
 .nodeset v(xsu.s2)={ns_s2} v(xsu.x)={ns_x} v(t85)={ns_t85} v(t105)={ns_t105}
 .nodeset v(inp)={ns_inp} v(inn)={ns_inn} v(xmux.ts)={ns_ts} v(xmux.vi)={ns_vi}
-.nodeset v(xcore.rc)={ns_rc}
 .control
-set nsn = ( c1 c2 vb e xcore.e2 tt ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi xcore.rc )
-set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi ns_rc )
+set nsn = ( c1 c2 vb e xcore.e2 tt ib_cmp ib_trim xloop.nb xloop.nc xloop.t1 xloop.t2 xloop.t3 xloop.t4 xsu.s1 xsu.s2 xsu.x t85 t105 inp inn xmux.ts xmux.vi )
+set nsp = ( ns_c1 ns_c2 ns_vb ns_e ns_e2 ns_tt ns_ibc ns_ibt ns_nb ns_nc ns_t1 ns_t2 ns_t3 ns_t4 ns_s1 ns_s2 ns_x ns_t85 ns_t105 ns_inp ns_inn ns_ts ns_vi )
 set ilc_expr = "0 * v(vb)"
 .endc
 .include benches/tempco_grid.inc

@@ -3,8 +3,8 @@
 * sets IC = dVBE/RD; RP carries 2 IC + I6 and makes VPTAT = v(e); the trip segment RT
 * on top of RP carries I6 (from bg_loop's M6) and holds the taps t105 (lower) and t85
 * (upper). Collector-substrate balance devices on c1 and tt, and the two cut-off replica
-* sets A (ra) and B (rb) for the leakage compensation with their collectors' diode MRC, are
-* here so that they are drawn beside the devices they copy.
+* sets A (ra) and B (rb) for the leakage compensation, are here so that they are drawn
+* beside the devices they copy.
 *
 * Every npn13G2 has selft=0: the kit's self-heating network stalls at zero current and
 * in the cold, and at tens of nA x 1 V (tens of nW) the device heats by well under 1 mK.
@@ -73,36 +73,26 @@ xbttf tt vss vss vss npn13G2 Nx=8 selft=0
 xbttg tt vss vss vss npn13G2 Nx=8 selft=0
 xbtth tt vss vss vss npn13G2 Nx=8 selft=0
 
-* ---- Leakage replicas, cut off: base tied to emitter, collectors on rc. The
+* ---- Leakage replicas, cut off: collector at vdd, base tied to emitter. The
 * collector-base leakage scales with Nx: Q1 = 8 x Nx=1 (8), Q2 = 8 x Nx=8 (64).
 * Set A on ra: Q1a (1 x Nx=8), Q2a (6 x Nx=10 + 1 x Nx=4), M5a's source.
-xr1a  rc ra ra vss npn13G2 Nx=8 selft=0
-xr2a1 rc ra ra vss npn13G2 Nx=10 selft=0
-xr2a2 rc ra ra vss npn13G2 Nx=10 selft=0
-xr2a3 rc ra ra vss npn13G2 Nx=10 selft=0
-xr2a4 rc ra ra vss npn13G2 Nx=10 selft=0
-xr2a5 rc ra ra vss npn13G2 Nx=10 selft=0
-xr2a6 rc ra ra vss npn13G2 Nx=10 selft=0
-xr2a7 rc ra ra vss npn13G2 Nx=4 selft=0
+xr1a  vdd ra ra vss npn13G2 Nx=8 selft=0
+xr2a1 vdd ra ra vss npn13G2 Nx=10 selft=0
+xr2a2 vdd ra ra vss npn13G2 Nx=10 selft=0
+xr2a3 vdd ra ra vss npn13G2 Nx=10 selft=0
+xr2a4 vdd ra ra vss npn13G2 Nx=10 selft=0
+xr2a5 vdd ra ra vss npn13G2 Nx=10 selft=0
+xr2a6 vdd ra ra vss npn13G2 Nx=10 selft=0
+xr2a7 vdd ra ra vss npn13G2 Nx=4 selft=0
 * Set B on rb: Q1b, Q2b the same, M5a's drain.
-xr1b  rc rb rb vss npn13G2 Nx=8 selft=0
-xr2b1 rc rb rb vss npn13G2 Nx=10 selft=0
-xr2b2 rc rb rb vss npn13G2 Nx=10 selft=0
-xr2b3 rc rb rb vss npn13G2 Nx=10 selft=0
-xr2b4 rc rb rb vss npn13G2 Nx=10 selft=0
-xr2b5 rc rb rb vss npn13G2 Nx=10 selft=0
-xr2b6 rc rb rb vss npn13G2 Nx=10 selft=0
-xr2b7 rc rb rb vss npn13G2 Nx=4 selft=0
-* MRC: the replica collectors' node rc, a PMOS diode that carries their leakage only (no
-* bias of its own), so that the replica junctions see the real ones' reverse bias. Their
-* collector-substrate leakage (about 3.2 nA a set at 125 C, typical) is some 20 times their
-* collector-base leakage; at that current MRC, M7's size (W/L 1/6 of M3's), runs at M3's
-* current density within a factor of two, so rc sits near c1 and tracks vdd as c1 does:
-* replica reverse bias at 125 C 0.48 / 0.22 / 0.72 V against the real 0.44 / 0.21 / 0.65 V
-* (typ / slow / fast, tempco); with the collectors at vdd it was 1.2 / 1.0 / 1.4 V. In the
-* cold the leakage is fA and rc rises toward vdd, where the leakage does not matter.
-* MRC takes nothing from c1: the replicas stay off the collector-substrate balance above.
-xmrc rc rc vdd vdd sg13_hv_pmos w=0.67u l=40u
+xr1b  vdd rb rb vss npn13G2 Nx=8 selft=0
+xr2b1 vdd rb rb vss npn13G2 Nx=10 selft=0
+xr2b2 vdd rb rb vss npn13G2 Nx=10 selft=0
+xr2b3 vdd rb rb vss npn13G2 Nx=10 selft=0
+xr2b4 vdd rb rb vss npn13G2 Nx=10 selft=0
+xr2b5 vdd rb rb vss npn13G2 Nx=10 selft=0
+xr2b6 vdd rb rb vss npn13G2 Nx=10 selft=0
+xr2b7 vdd rb rb vss npn13G2 Nx=4 selft=0
 * M5a: M5's size, gate at vdd (off); its drain-well junction copies M5's on vb.
 xm5a rb vdd ra vdd sg13_hv_pmos w=0.67u l=40u
 .ends bg_core

@@ -2,11 +2,10 @@
 * M3 (diode on c1) and M4 (on c2) force equal collector currents; M5, a PMOS
 * common-source stage driven from c2, feeds VB against a PTAT NMOS sink (M9) so VB can
 * fall as fast as it rises; M6 copies IC into the trip segment (tt). Two more mirror
-* outputs source the comparator's PTAT bias currents ib_cmp and ib_trim, and one the tail
-* current of leakcomp's amplifier (ib_lc).
+* outputs source the comparator's PTAT bias currents ib_cmp and ib_trim.
 * All PMOS: sg13_hv_pmos, body vdd, L = 40 um (weak-to-moderate inversion at tens of
 * nA; W/L = 0.1 puts VSG near 0.8 V at 30 nA, inside 0.65..1.05 V over the corners).
-.subckt bg_loop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd vss
+.subckt bg_loop c1 c2 vb tt ib_cmp ib_trim vdd vss
 
 * ---- Mirror: 4u/40u (160 um^2 each) for about 1% sigma between M3, M4 and M6
 xm3 c1 c1 vdd vdd sg13_hv_pmos w=4u l=40u
@@ -38,9 +37,4 @@ xmt2 t2 c1 t1  vdd sg13_hv_pmos w=1.33u l=40u
 xmt3 t3 c1 t2  vdd sg13_hv_pmos w=1.33u l=40u
 xmt4 t4 c1 t3  vdd sg13_hv_pmos w=1.33u l=40u
 xmt5 ib_trim c1 t4 vdd sg13_hv_pmos w=1.33u l=40u
-* ---- leakcomp's amplifier tail, PTAT, about 2.5 nA: W/L = 0.0038, minimum width (the narrow
-* device runs above its W/L ratio to M3). One small gate on c1: two of M7's device in series
-* (54 um^2) lowered the vb loop's margin at fast 125 C by 1.6 deg (stability), this one
-* (6 um^2) by a few tenths
-xml ib_lc c1 vdd vdd sg13_hv_pmos w=0.15u l=40u
 .ends bg_loop

@@ -131,8 +131,8 @@ def circuit_lines(header, netlist, settle=False, planted=False):
         ("Vdd vdd 0 pwl(0 0 10u {vdd})" if settle else "Vdd vdd 0 {vdd}"),
         "* bias and VREF from the bandgap (its own taps unloaded: the tap is the stimulus)",
         "Xcore c1 c2 vb e tt ct85 ct105 ra rb vdd 0 bg_core",
-        "Xloop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd 0 bg_loop",
-        "Xlc ra rb rb vb ib_lc 0 leakcomp",
+        "Xloop c1 c2 vb tt ib_cmp ib_trim vdd 0 bg_loop",
+        "Xlc ra rb vb vdd 0 leakcomp",
         "Xsu vb c2 vdd 0 startup",
     ] + comparator_block(settle, planted) + [
         "* next stage: the level shifters' inputs (estimated 3 fF each)",

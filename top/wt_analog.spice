@@ -9,9 +9,8 @@
 
 * ---- Brokaw core, its loop, the leakage compensation and the start-up ----
 xcore c1 c2 vb e tt t85 t105 ra rb vdd vss bg_core
-xloop c1 c2 vb tt ib_cmp ib_trim ib_lc vdd vss bg_loop
-* leakcomp senses rb on its own pin (rbs), wired to rb here
-xlc   ra rb rb vb ib_lc vss leakcomp
+xloop c1 c2 vb tt ib_cmp ib_trim vdd vss bg_loop
+xlc   ra rb vb vdd vss leakcomp
 xsu   vb c2 vdd vss startup
 
 * ---- Tap selection and hold capacitors ----

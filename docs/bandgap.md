@@ -14,25 +14,18 @@ with the kit's ngspice models; each says which bench and corner made it.
   c1 (c1 and c2 then leak the same 13.0 units of (Nx/4)^0.7), 8 x Nx = 8 on tt (m = 1 times
   c1's total). Replica sets A (ra) and B (rb): Q1 copy 1 x Nx = 8, Q2 copy 6 x Nx = 10 +
   1 x Nx = 4 (collector-base leakage scales with Nx: 8 and 64), and M5a (M5's size, gate at
-  vdd) with its source on ra and drain on rb. The replica collectors sit on rc, a PMOS diode
-  MRC (0.67/40 um) that carries their leakage only, so that at 125 C they see the real
-  junctions' reverse bias (0.48 / 0.22 / 0.72 V against 0.44 / 0.21 / 0.65 V, design
-  note 68). selft = 0 everywhere: the self-heating node
+  vdd) with its source on ra and drain on rb. selft = 0 everywhere: the self-heating node
   stalls at zero current and in the cold, and tens of nW heat a device by well under 1 mK.
 - **bg_loop.** M3/M4/M6 sg13_hv_pmos 4/40 um (W/L = 0.1: VSG 0.74 to 0.79 V at typical over
   0..125 C); M5 0.67/40 um with the PTAT sink M7 (0.67/40, 5 nA) -> M8/M9 (NMOS 1/20 um) on
   vb, so v(c2) sits within 8 mV of v(c1); Miller capacitor about 1.35 pF (cap_cmim
   30 x 30 um) with a series rhigh of 4500 um (about 13 MOhm typical) from c2 to vb (design
   note 12); ib_cmp = IC/3 from a
-  1.33/40 um copy, ib_trim = IC/15 from five such devices in series; ib_lc, about 2.5 nA,
-  from one 0.15/40 um device: the tail of leakcomp's amplifier.
-- **leakcomp.** The specification's PMOS replica mirror, amplified (the PMOS version of
-  Mizuno et al.'s precise circuit, design note 68): MPb (source on rb) and MPv (source on
-  vb) share the gate g, drains on vss, 0.5/40 um each in its own well on its source; MPa on
-  ra alike. A PMOS pair (2/10 um, tail ib_lc) with an NMOS mirror load (1/20 um) drives g so
-  that rb sits at VB, and MPv then sinks out of vb what set B leaks into rb. CC (cap_cmim
-  20 x 20 um) from g to rb makes the amplifier's output the loop's only pole. The NMOS
-  mirror it replaces (design notes 02, 14) took 103 to 106 % of the leakage.
+  1.33/40 um copy, ib_trim = IC/15 from five such devices in series.
+- **leakcomp.** NMOS diode ML2 on rb, its copy ML3 sinking from vb, ML1 on ra (1/10 um
+  each). It differs from the specification's PMOS replica mirror: PMOS devices with no bias
+  of their own do not copy (design notes 02 and 14, with runs); the specification's wording
+  stays the target.
 - **startup.** Two PMOS diodes and a PMOS with its gate on vb (1/10 um each) hold node x
   high while vb is low; MS5 (NMOS 0.15/10 um) then pulls c2 down; MS4 (0.15/24 um, gate on
   vb) pulls x low once vb nears VBE + 0.2 V. Only gates on vb.
@@ -67,9 +60,7 @@ as diode-connected sg13_hv_nmos, and the analog top's wire loads.
 | DC against settled start-up, 0 / 27 / 125 C (uV) | -0.53 / -0.69 / -0.14 | -0.79 / -0.95 / -0.11 | -0.30 / -0.55 / -0.22 |
 | largest drop across the isolation resistor (uV) | 43.4 | 44.0 | 39.8 |
 | ileak_vb_125_na: leakage into VB at 125 C (Q1 + Q2 collector-base, M5 drain-well) | 0.174 (0.172 + 0.0021) | 0.159 (0.157 + 0.0017) | 0.183 (0.180 + 0.0026) |
-| ileak_comp_125_na: taken by leakcomp at 125 C (the NMOS mirror of this table's runs) | 0.179 | 0.169 | 0.193 |
-| ileak_comp_125_na, the amplified PMOS replica mirror (tempco, signoff sim, design note 68) | 0.1744 | 0.1606 | 0.1836 |
-| vref_var_mv with it | 0.35568 | 0.19721 | 0.65049 |
+| ileak_comp_125_na: taken by leakcomp at 125 C | 0.179 | 0.169 | 0.193 |
 | real collector-base reverse bias at 125 C (V) | 0.44 | 0.21 | 0.65 |
 | replica nodes ra, rb at 125 C (V) | 0.23 | 0.27 | 0.19 |
 | tempco_nocomp: vref_var_mv | 0.346 | 0.204 | 0.659 |
@@ -100,11 +91,7 @@ the DC walk within 0.45 uV at every point.
 | slow | 82.4 deg (4.32 kHz) | 80.1 deg (4.40 kHz) | 74.1 deg (5.02 kHz) |
 | fast | 65.5 deg (7.32 kHz) | 63.2 deg (7.50 kHz) | 56.1 deg (8.47 kHz) |
 
-All nine meet the row's 45 deg and the plan's 55 deg. With the amplified PMOS replica
-mirror (design note 68; signoff sim, 2026-12-25, schematic) the bench probes a third loop,
-at rb: pm_deg (the smallest of the three) reads 74.2 / 72.5 / 65.1 deg (typ at 0 / 27 /
-125 C), 75.1 / 75.7 / 73.1 (slow), 65.2 / 62.9 / 55.2 (fast); the rb loop alone 73.2 to
-87.0 deg, crossing at 15 to 50 kHz. With the first Miller network (RZ
+All nine meet the row's 45 deg and the plan's 55 deg. With the first Miller network (RZ
 3000 um) fast 125 C read 44.6 deg (design note 12). The figures of the earlier table,
 taken on a transient operating point, are withdrawn.
 
@@ -135,7 +122,8 @@ power-up"). The whole-circuit startup bench (comparator, controller) was not run
 ## Open
 
 - comp_noise: the decision bias's operating point (design note 13); no figure at any corner yet.
-- leakcomp: the amplifier's offset over mismatch is not simulated (design note 68).
+- leakcomp: the specification's PMOS replica mirror needs an amplifier that holds the
+  replica node at VB (design note 14); the NMOS mirror stands.
 - Start-up overshoot, 24 to 36% (plan: under 2%); Q1 saturates at the peak (note 08).
 - The resistor string is drawn as five lengths; the plan's unit-resistor string with
   interleaving is for layout.

@@ -96,3 +96,31 @@ built because the specification names it.
 2 % of the copy at 125 C) is not simulated: tempco runs without mismatch. In the cold the
 common gate settles in minutes after power-up (fA of leakage on CC); the sink is then
 below the leakage, never above it, and the leakage there is fA.
+
+**Later: kept out of the IP; the NMOS mirror stands.** With the amplified PMOS mirror in the
+IP, the DC operating points over mismatch failed (trip_spread, the tempco deck over 10
+mismatch samples at typ, `signoff sim` and the CI run of 2026-12-25, schematic):
+- Newton from the 0 C start-up state, the common gate left free and ra, rb seeded at VB:
+  samples 4 and 10 of 10 landed on a non-solution with VB near 0 V (the walk's KCL checks
+  caught it: DC against the settled transient -1.03 V at 0 C);
+- the common gate seeded at its nominal DC value (VB - 0.32 V at 0 C) as well: 4 and 10
+  passed, sample 8 failed;
+- ra and rb seeded 20 mV below VB: 4 and 10 passed, but the nominal circuit failed at typ
+  and slow; both seeds in turn (the second where the first fails a check): 7 of 10 passed
+  in the CI run, samples 1 and 2 on the zero-VB non-solution again and sample 6 jumping to
+  another solution between 0 and 27 C (+0.82 V at 27 C);
+- a 12 ms start-up at 125 C, where the leakage is nA and the gate settles, Newton there
+  and a walk down to 0 C seeding the walk up: samples 1, 2 and 6 passed in a scratch copy,
+  but in the bench the nominal circuit failed at typ (Newton at 125 C, then the transient
+  fallback stopped) and at fast, and samples 3, 7 and 8 of 10 failed.
+The stability and comp_noise decks needed their own seeds and iteration limits, and the
+comparator's clock walk at slow stopped until itl2 was raised. The cause is the circuit's:
+in the cold the common gate is set by fA of leakage against the gate of the replica PMOS at
+fA, so its DC value is poorly defined (a transient settles it in minutes), and each
+mismatch sample's amplifier offset moves where Newton falls. A design that defines that
+state (a bias of its own for the copies, for example a pedestal current into both rb and
+vb, or a clamp on the common gate) is the next step; until then the IP keeps the NMOS
+mirror of design note 14 (103 to 106 % of the leakage at 125 C), whose DC walks converge
+at every corner, crossing and mismatch sample run, and the specification's PMOS replica
+mirror stays pending (leakcomp-pmos). The amplified circuit above is in the project's
+history as the commit that brought this note.
