@@ -24,8 +24,8 @@ kickback never reaches the bandgap.
   +------------+-------------+   |   | Q2 8x8,   |---->| cal gate| inn |  trim 1..16 +  |---------->| ls_dn  |--> cmp, vld
                | vb = VREF       |   | RD RP RT, |  vb | iso R,  |---->|  half unit,    |           +--------+      |
   +------------+----+ +-------+  |   | replicas, |---->| trk/hold|     |  SR latch      |                           v
-  | leakcomp (PMOS, | |startup|  |   | balance   |     +---------+     +----------------+   +--------+    +--------------+
-  | amplified)      | | on c2 |  +---------------------------------------> ib_cmp/ib_trim  |  | ls_up  |<---|  wt_ctrl     |<-- CLK, RST_N, SEL
+  | leakcomp (NMOS, | |startup|  |   | balance   |     +---------+     +----------------+   +--------+    +--------------+
+  | ra, rb, vb)     | | on c2 |  +---------------------------------------> ib_cmp/ib_trim  |  | ls_up  |<---|  wt_ctrl     |<-- CLK, RST_N, SEL
   +-----------------+ +-------+      +-----------+                          clk, cal, taps,   | x10    |    |  (RTL / kit  |--> FLAG, READY
                                                                             tr[4:0], trs <----+--------+    |   cells)     |
                                                                                                              +--------------+
@@ -50,8 +50,8 @@ so every figure is from the schematic. Unmet and unmeasured rows stand in
 | vce_max (<= 1.3 V) | 0.950 / 0.715 / 1.178 V | tempco, CI run | schematic |
 | vbc_forward (<= 0.3 V) | -0.384 / -0.146 / -0.612 V (reverse biased) | tempco, CI run | schematic |
 | vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.346 / 0.204 / 0.659 mV and 1.92 / 1.94 / 1.90 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
-| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.159 / 0.183 nA; taken by leakcomp 0.179 / 0.169 / 0.193 nA with the NMOS replica mirror (CI run); the amplified PMOS replica mirror that replaces it takes 0.174 / 0.161 / 0.184 nA (signoff sim, 2026-12-25; design note 68) | tempco, CI run and signoff sim | schematic |
-| loop_pm (>= 45 deg) | 75.0 / 72.8 / 66.1 (typ at 0 / 27 / 125 C), 82.4 / 80.1 / 74.1 (slow), 65.5 / 63.2 / 56.1 deg (fast): all nine points (CI run, NMOS mirror); with the amplified PMOS mirror and its rb loop probed as well, 74.2 / 72.5 / 65.1, 75.1 / 75.7 / 73.1, 65.2 / 62.9 / 55.2 deg (signoff sim, 2026-12-25; design note 68) | stability, CI run and signoff sim | schematic |
+| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.159 / 0.183 nA; taken by leakcomp 0.179 / 0.169 / 0.193 nA. leakcomp is an NMOS replica mirror, not yet the specification's PMOS one (pending) | tempco, CI run | schematic |
+| loop_pm (>= 45 deg) | 75.0 / 72.8 / 66.1 (typ at 0 / 27 / 125 C), 82.4 / 80.1 / 74.1 (slow), 65.5 / 63.2 / 56.1 deg (fast): all nine points | stability, CI run | schematic |
 | vref_settle (<= 500 us) | 194 / 289 / 121 us, against the run's final value 1.0231 / 1.0247 / 1.0255 V (drift in the last cycle -0.16 / -0.18 / -0.08 mV); overshoot at power-up 36 / 24 / 25 % | startup, CI run | schematic, whole circuit |
 | cal_done (<= 2000 us) | 1500 us at every corner | startup, CI run | schematic, whole circuit |
 | sel_change_vref, own row (<= 1%) | VREF within 0.055 / 0.035 / 0.098 % of its final value after a SEL change | startup, CI run | schematic, whole circuit |
