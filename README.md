@@ -35,7 +35,7 @@ kickback never reaches the bandgap.
 
 Every figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-25 (8
-cores); its `signoff run` prints every row (table in
+cores, commit ebfa970); its `signoff run` prints every row (table in
 build/signoff/witness_therm/spec/table.md). No layout is drawn and no model is built yet,
 so every figure is from the schematic. Unmet and unmeasured rows stand in
 `signoff/pending`, which CI prints. Three figures are typ / slow / fast.
@@ -43,39 +43,36 @@ so every figure is from the schematic. Unmet and unmeasured rows stand in
 | row (limit) | figure | run | source |
 |---|---|---|---|
 | function_typ, trip error at typical (<= 6 C) | 0.578 C (trip at 84.51 C for 85 C, 104.42 C for 105 C; 0.2 C brackets) | trip, typ, CI run | schematic, whole circuit with the controller's RTL |
-| trip_85, trip_105 (<= 6 C, every corner) | 0.492 / 0.742 / 0.198 C and 0.578 / 0.751 / 0.211 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.0096 mV across a run's three decisions (limit 0.3 mV) | trip, CI run | schematic, whole circuit |
+| trip_85, trip_105 (<= 6 C, every corner) | 0.492 / 0.742 / 0.198 C and 0.578 / 0.751 / 0.211 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.013 mV across a run's three decisions (limit 0.3 mV) | trip, CI run | schematic, whole circuit |
 | vref_tc (<= 12 mV) | 0.356 / 0.197 / 0.650 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | schematic |
 | vref_tc_typ, stretch (<= 5 mV) | 0.356 mV | tempco, typ, CI run | schematic |
 | ptat_linearity (<= 15%) | 1.89 / 1.94 / 1.93 % | tempco, CI run | schematic |
 | vce_max (<= 1.3 V) | 0.950 / 0.715 / 1.178 V | tempco, CI run | schematic |
 | vbc_forward (<= 0.3 V) | -0.384 / -0.146 / -0.612 V (reverse biased) | tempco, CI run | schematic |
-| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.346 / 0.204 / 0.659 mV and 1.92 / 1.94 / 1.90 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
-| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.159 / 0.183 nA; taken by leakcomp 0.179 / 0.169 / 0.193 nA. leakcomp is an NMOS replica mirror, not yet the specification's PMOS one (pending) | tempco, CI run | schematic |
-| loop_pm (>= 45 deg) | 75.0 / 72.8 / 66.1 (typ at 0 / 27 / 125 C), 82.4 / 80.1 / 74.1 (slow), 65.5 / 63.2 / 56.1 deg (fast): all nine points | stability, CI run | schematic |
-| vref_settle (<= 500 us) | 194 / 289 / 121 us, against the run's final value 1.0231 / 1.0247 / 1.0255 V (drift in the last cycle -0.16 / -0.18 / -0.08 mV); overshoot at power-up 36 / 24 / 25 % | startup, CI run | schematic, whole circuit |
+| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.346 / 0.204 / 0.659 mV and 1.92 / 1.96 / 1.90 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
+| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.159 / 0.183 nA; taken by leakcomp, the NMOS replica mirror, 0.179 / 0.169 / 0.193 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | schematic |
+| loop_pm (>= 45 deg) | 84.3 / 81.6 / 74.3 (typ at 0 / 27 / 125 C), 91.0 / 88.4 / 81.8 (slow), 75.2 / 72.5 / 64.6 deg (fast): all nine points | stability, CI run | schematic |
+| vref_settle (<= 500 us) | 296 / 404 / 174 us, against the run's final value 1.0230 / 1.0247 / 1.0255 V (drift in the last cycle -0.20 / -0.24 / +0.01 mV); overshoot at power-up 36 / 24 / 25 % (open: pending startup-overshoot) | startup, CI run | schematic, whole circuit |
 | cal_done (<= 2000 us) | 1500 us at every corner | startup, CI run | schematic, whole circuit |
-| sel_change_vref, own row (<= 1%) | VREF within 0.055 / 0.035 / 0.098 % of its final value after a SEL change | startup, CI run | schematic, whole circuit |
-| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.047 / 0.027 / 0.144 mV; mean shift 0.0002 / 0.0015 / 0.0004 mV; inp - inn at the decisions within 0.005 / 0.013 / 0.0013 mV of idle (was 10 mV of ripple, review L2) | kick (witness_therm_cases), CI run | schematic |
-| comp_offset (<= 1.5 mV, 10 samples) | 0.406 / 0.656 / 0.719 mV, worst of 10 mismatch samples | offset, CI run | schematic |
-| comp_offset_raw (printed) | 1.16 to 5.66 mV over the 30 samples of the three corners | offset, CI run | schematic |
-| half_unit_residue, own row (<= 1.5 mV) | 0.531 / - / 0.594 mV for a planted +4.95-step offset | half_case (witness_therm_cases), CI run | schematic |
-| comp_noise (printed) | 193.7 / 184.6 / 223.0 uV rms (signoff notes that a run converged an operating point only by ngspice's transient fallback: the deck tries several seeds and rejects such points by its checks, design note 18): an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise (85.5 / 93.8 / 76.5 uV) and the hold capacitors' sampled kT/C (173.8 / 159.1 / 209.5 uV) added in power | comp_noise, CI run | schematic |
-| idd_analog (<= 0.6 uA) | 0.1186 uA (typ, 27 C) | supply, typ, CI run | schematic, whole circuit with the controller's RTL |
+| sel_change_vref, own row (<= 1%) | VREF within 0.079 / 0.055 / 0.127 % of its final value after a SEL change | startup, CI run | schematic, whole circuit |
+| held_start_settle, own row (<= 500 us) | 311.8 / 332 / 172 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it at all three corners | held_start (witness_therm_cases), CI run | schematic, core blocks |
+| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.044 / 0.057 / 0.129 mV; mean shift 0.0010 / 0.0065 / 0.0004 mV; inp - inn at the decisions within 0.0044 / 0.034 / 0.0046 mV of idle (was 10 mV of ripple, review L2) | kick (witness_therm_cases), CI run | schematic |
+| comp_offset (<= 1.5 mV, 10 samples) | 0.313 / 0.688 / 0.813 mV, worst of 10 mismatch samples (bracketed to 1/8 mV) | offset, CI run | schematic |
+| comp_offset_raw (printed) | 1.06 to 5.56 mV over the 30 samples of the three corners | offset, CI run | schematic |
+| half_unit_residue, own row (<= 1.5 mV) | 0.563 / - / 0.563 mV for a planted +4.95-step offset | half_case (witness_therm_cases), CI run | schematic |
+| comp_noise (printed) | 197.1 / 187.6 / 227.5 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise (85.8 / 94.1 / 76.6 uV) and the hold capacitors' sampled noise (177.4 / 162.3 / 214.2 uV) added in power | comp_noise, CI run | schematic |
+| idd_analog (<= 0.6 uA) | 0.1190 uA (typ, 27 C) | supply, typ, CI run | schematic, whole circuit with the controller's RTL |
 | idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change; not run in CI, whose bench prints the level shifters' share alone (1.29 nA) because the cells' deck still stops at some clock edges (pending, design note 44) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
-| untrimmed trip over mismatch (plan's budget 3 C sigma) | 3.20 / 3.10 C sigma (85 / 105 C settings), worst samples 7.34 and 7.10 C from the setting, over 50 samples (pending: trip-spread); the taps' crossing alone 3.17 / 3.07 C; the 10-sample rows trip_spread_85 / _105 of the CI run print the crossings' sigma | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread, CI run | schematic |
+| untrimmed trip over mismatch (plan's budget 3 C sigma) | 3.20 / 3.10 C sigma (85 / 105 C settings), worst samples 7.34 and 7.10 C from the setting, over 50 samples (pending: trip-spread); the taps' crossing alone 3.17 / 3.07 C; the 10-sample rows trip_spread_85 / _105 of the CI run print the crossings' sigma, 2.37 / 2.30 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread, CI run | schematic |
 | model rows, logic_bench, flow rows | not built yet (pending) | - | - |
 
-At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-25,
-schematic): every bench met its rows at fast, 125 C and 2.0 V; at res bcs with hbt wcs the
-trip misses (91.08 and 111.73 C, errors 6.08 and 6.73 C; design review R8), at res wcs with
-hbt bcs it holds just within (5.35 and 5.98 C). The miss is pending.
+At the specification's crossings (`make crossings`, docs/crossings.md, schematic): CROSSINGS
 
-CI's wall time in that run was 30.1 minutes on 8 cores, and the CPU time of all that ran
-218.2 minutes (`.ci/run` prints both, and each part's time), against the specification's
-aim of 30 minutes and the 180 CPU-minutes a 2-core machine allows (pending: ci-time). A run
-of the same day before the comparator's noise at fast, the seeded operating points and the
-trip-spread row were added took 23.6 minutes and 170.2 CPU-minutes.
+CI's wall time in that run was 18.2 minutes on 8 cores, and the CPU time of all that ran
+131.5 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
+of 30 minutes and the 180 CPU-minutes a 2-core machine allows. Where the time goes and what
+was cut: design note 71.
 
 ## Set-up on a fresh machine
 

@@ -24,8 +24,9 @@ with the kit's ngspice models; each says which bench and corner made it.
   1.33/40 um copy, ib_trim = IC/15 from five such devices in series.
 - **leakcomp.** NMOS diode ML2 on rb, its copy ML3 sinking from vb, ML1 on ra (1/10 um
   each). It differs from the specification's PMOS replica mirror: PMOS devices with no bias
-  of their own do not copy (design notes 02 and 14, with runs); the specification's wording
-  stays the target.
+  of their own do not copy (design notes 02 and 14, with runs), and the amplified PMOS
+  mirror (design note 68) copied within 1.1 % but its DC state in the cold did not
+  converge over mismatch; the specification's wording stays the target.
 - **startup.** Two PMOS diodes and a PMOS with its gate on vb (1/10 um each) hold node x
   high while vb is low; MS5 (NMOS 0.15/10 um) then pulls c2 down; MS4 (0.15/24 um, gate on
   vb) pulls x low once vb nears VBE + 0.2 V. Only gates on vb.
@@ -121,9 +122,10 @@ power-up"). The whole-circuit startup bench (comparator, controller) was not run
 
 ## Open
 
-- comp_noise: the decision bias's operating point (design note 13); no figure at any corner yet.
-- leakcomp: the specification's PMOS replica mirror needs an amplifier that holds the
-  replica node at VB (design note 14); the NMOS mirror stands.
-- Start-up overshoot, 24 to 36% (plan: under 2%); Q1 saturates at the peak (note 08).
+- leakcomp: the specification's PMOS replica mirror was built with an amplifier that holds
+  the replica node at VB (design note 68) and kept out: its common gate's DC state in the
+  cold is set by fA and did not converge over mismatch; the NMOS mirror stands.
+- Start-up overshoot, 24 to 36% (plan: under 2%); Q1 saturates at the peak (note 08); the
+  held start and the tap capacitors' charging (notes 69, 70, 72).
 - The resistor string is drawn as five lengths; the plan's unit-resistor string with
   interleaving is for layout.

@@ -59,4 +59,8 @@ search and the two after it too, whose decisions are not used.
 - The supply bench averages five cycles after READY instead of ten (the running circuit
   repeats each cycle) and stops at 2.15 ms.
 
-**Result.** The CI run that carries this change prints its figures (README).
+**Result.** `.ci/run` on a clean clone (2026-12-25, 8 cores, the commit with this change,
+the tap capacitors of note 72 and the NMOS leakcomp): green, 18.2 minutes of wall time and
+131.5 CPU-minutes, within the aim of 30 and the 180 a 2-core machine allows. A run of the
+same day with the amplified PMOS leakcomp of note 68 (kept out since) took 22.1 minutes and
+155.2 CPU-minutes. The trip figures are those before the change (README).

@@ -94,3 +94,10 @@ in from above, 2.6 % high at 150 us, as fast as the taps discharge through RT1 a
 integrator brings c2 to c1. With 2 pF the same overshoot left the taps below their final
 value and VREF came in from below. The start-up that brings VB in from below without the
 overshoot (design notes on the overshoot and on the start-up from below) would remove both.
+
+**Later: the figures with the NMOS leakcomp.** The 1 pF runs above were made with the
+amplified PMOS leakcomp of design note 68, which was kept out of the IP afterwards. With
+the NMOS mirror back and the taps at 1 pF, the CI run of 2026-12-25 (schematic) read: held
+start 311.8 / 332 / 172 us, vref_settle 296 / 404 / 174 us, sel_change_vref 0.079 / 0.055 /
+0.127 %, kick ripple 0.044 / 0.057 / 0.129 mV, comp_noise 197.1 / 187.6 / 227.5 uV, trips
+unchanged (84.51 / 104.42, 85.74 / 105.75, 84.80 / 104.79 C), loop_pm 64.6 to 91.0 deg.
