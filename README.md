@@ -67,7 +67,10 @@ so every figure is from the schematic. Unmet and unmeasured rows stand in
 | untrimmed trip over mismatch (plan's budget 3 C sigma) | 3.20 / 3.10 C sigma (85 / 105 C settings), worst samples 7.34 and 7.10 C from the setting, over 50 samples (pending: trip-spread); the taps' crossing alone 3.17 / 3.07 C; the 10-sample rows trip_spread_85 / _105 of the CI run print the crossings' sigma, 2.37 / 2.30 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread, CI run | schematic |
 | model rows, logic_bench, flow rows | not built yet (pending) | - | - |
 
-At the specification's crossings (`make crossings`, docs/crossings.md, schematic): CROSSINGS
+At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-25, schematic,
+the CI run's circuit): every bench met its rows at fast, 125 C and 2.0 V; at res bcs with hbt
+wcs the trip misses (91.08 and 111.73 C, errors 6.08 and 6.73 C; design review R8), at res
+wcs with hbt bcs it holds just within (5.35 and 5.98 C). The miss is pending.
 
 CI's wall time in that run was 18.2 minutes on 8 cores, and the CPU time of all that ran
 131.5 minutes (`.ci/run` prints both, and each part's time), within the specification's aim

@@ -9,33 +9,33 @@ A bench that failed shows its exit code and the end of its log.
 ### tempco (exit 0)
 
 ```
-tempco fast_2v0: vref_var_mv=0.54501, ptat_dev_pct=1.8599, vce_max_v=0.77855, vbc_fwd_v=-0.21192, ileak_comp_125_na=0.18173, ileak_vb_125_na=0.17864, v_tap85_zero_c=85.072, v_tap105_zero_c=105.07, v_tap85_slope_mv_c=3.0192, v_tap105_slope_mv_c=2.8634, ivdd_core_ua=0.14431, vref_125_v=1.0256
+tempco fast_2v0: vref_var_mv=0.54485, ptat_dev_pct=1.8629, vce_max_v=0.77855, vbc_fwd_v=-0.21192, ileak_comp_125_na=0.1879, ileak_vb_125_na=0.17864, v_tap85_zero_c=85.072, v_tap105_zero_c=105.07, v_tap85_slope_mv_c=3.0193, v_tap105_slope_mv_c=2.8634, ivdd_core_ua=0.14108, vref_125_v=1.0256
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF maximum minus minimum from 0 to 125 C | at most 12 | 0.54501 | mV | fast_2v0 | 0.54501 | 0.54501 | met on the schematic |
-| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8599 | % | fast_2v0 | 1.8599 | 1.8599 | met on the schematic |
+| VREF maximum minus minimum from 0 to 125 C | at most 12 | 0.54485 | mV | fast_2v0 | 0.54485 | 0.54485 | met on the schematic |
+| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8629 | % | fast_2v0 | 1.8629 | 1.8629 | met on the schematic |
 | Largest VCE of Q1 and Q2 over 0 to 125 C (stated at 2.4 V, fast, 125 C) | at most 1.3 | 0.77855 | V | fast_2v0 | 0.77855 | 0.77855 | met on the schematic |
 | Largest forward collector-base voltage of Q1 and Q2 over 0 to 125 C (stated at 2.0 V, slow, 0 C) | at most 0.3 | -0.21192 | V | fast_2v0 | -0.21192 | -0.21192 | met on the schematic |
-| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 0.54501 | mV | fast_2v0 | 0.54501 | 0.54501 | met on the schematic (stretch) |
+| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 0.54485 | mV | fast_2v0 | 0.54485 | 0.54485 | met on the schematic (stretch) |
 
 ### stability (exit 0)
 
 ```
-stability fast_2v0 temp=125: fc_vb_hz=8539.2, pm_vb_deg=54.942, fc_rb_hz=25358, pm_rb_deg=86.956, pm_deg=54.942
-row loop_pm, met on the schematic: 54.9416 deg (at least 45) at fast_2v0 temp=125; 3 values from 54.942 to 65.1
+stability fast_2v0 temp=125: fc_vb_hz=6671.9, pm_vb_deg=64.487, pm_deg=64.487
+row loop_pm, met on the schematic: 64.487 deg (at least 45) at fast_2v0 temp=125; 3 values from 64.487 to 75.166
 Not a sign-off. Schematic of bg_core, bg_loop, leakcomp, startup, tapmux; runs in build/crossings/fast_2v0-stability/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 54.942 | deg | fast_2v0 temp=125 | 54.942 | 65.1 | met on the schematic |
+| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 64.487 | deg | fast_2v0 temp=125 | 64.487 | 75.166 | met on the schematic |
 
 ### kick (exit 0)
 
 ```
-kick fast_2v0: rip_hi=3.7278e-05, rip_lo=-3.4727e-05, shift=1.8926e-07, d1=-6.2338e-07, d2=-5.9403e-07, d3=-6.9688e-07, d4=-7.2076e-07, vref_ripple_mv=0.072005, vref_shift_mv=0.00018925, vref_shift_signed_mv=0.00018925, dvin1_mv=-0.00062338, dvin2_mv=-0.00059403, dvin3_mv=-0.00069688, dvin4_mv=-0.00072076, dvin_max_mv=0.00072076
+kick fast_2v0: rip_hi=3.2894e-05, rip_lo=-2.9056e-05, shift=2.3311e-07, d1=-3.663e-06, d2=-3.6822e-06, d3=-3.6758e-06, d4=-3.6733e-06, vref_ripple_mv=0.06195, vref_shift_mv=0.00023311, vref_shift_signed_mv=0.00023311, dvin1_mv=-0.003663, dvin2_mv=-0.0036822, dvin3_mv=-0.0036758, dvin4_mv=-0.0036733, dvin_max_mv=0.0036822
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -44,7 +44,7 @@ kick fast_2v0: rip_hi=3.7278e-05, rip_lo=-3.4727e-05, shift=1.8926e-07, d1=-6.23
 ### offset (exit 0)
 
 ```
-offset fast_2v0: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.6875, trimmed_signed_mv=0.6875, step_trim_mv=1.5, decisions=21, retries=0, decide_us=4.78
+offset fast_2v0: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.6875, trimmed_signed_mv=0.6875, step_trim_mv=1.5, decisions=21, retries=0, decide_us=4.76
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -53,25 +53,25 @@ offset fast_2v0: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, tri
 ### startup (exit 0)
 
 ```
-startup fast_2v0: vref_settle_us=119.63, sel_vref_dev_pct=0.0998, vref_overshoot_pct=0.2711, cal_done_us=1500.1, vref_final_v=1.0254, vref_drift_mv=-0.0694
+startup fast_2v0: vref_settle_us=180.66, sel_vref_dev_pct=0.1259, vref_overshoot_pct=2.9556, cal_done_us=1500.1, vref_final_v=1.0253, vref_drift_mv=-0.0034
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 119.63 | us | fast_2v0 | 119.63 | 119.63 | met on the schematic |
+| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 180.66 | us | fast_2v0 | 180.66 | 180.66 | met on the schematic |
 | Calibration done and flag released, from the start of a 10 us supply ramp | at most 2000 | 1500.1 | us | fast_2v0 | 1500.1 | 1500.1 | met on the schematic |
 
 ### trip (exit 0)
 
 ```
-trip fast_2v0: pred85_c=85.137, t85_c=84.937, bracket85_c=0.2, err85_c=0.063, runs85=2, move85_mv=0.0016, pred105_c=105.13, t105_c=104.93, bracket105_c=0.2, err105_c=0.068, runs105=2, move105_mv=0.0013, err_c=0.068
+trip fast_2v0: pred85_c=85.137, t85_c=84.937, bracket85_c=0.2, err85_c=0.063, runs85=2, move85_mv=0.0079, pred105_c=105.13, t105_c=104.93, bracket105_c=0.2, err105_c=0.069, runs105=2, move105_mv=0.0039, err_c=0.069
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 0.068 | C | fast_2v0 | 0.068 | 0.068 | met on the schematic |
+| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 0.069 | C | fast_2v0 | 0.069 | 0.069 | met on the schematic |
 | Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 0.063 | C | fast_2v0 | 0.063 | 0.063 | met on the schematic |
-| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 0.068 | C | fast_2v0 | 0.068 | 0.068 | met on the schematic |
+| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 0.069 | C | fast_2v0 | 0.069 | 0.069 | met on the schematic |
 | Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 84.937 | C | fast_2v0 | 84.937 | 84.937 | measured on the schematic (stretch) |
 | Printed: the transistors' trip temperature at the 105 C setting, typical | no limit | 104.93 | C | fast_2v0 | 104.93 | 104.93 | measured on the schematic (stretch) |
 
@@ -80,33 +80,33 @@ trip fast_2v0: pred85_c=85.137, t85_c=84.937, bracket85_c=0.2, err85_c=0.063, ru
 ### tempco (exit 0)
 
 ```
-tempco resb_hbtw: vref_var_mv=6.2976, ptat_dev_pct=1.9852, vce_max_v=0.92647, vbc_fwd_v=-0.34525, ileak_comp_125_na=0.16608, ileak_vb_125_na=0.16525, v_tap85_zero_c=91.216, v_tap105_zero_c=111.88, v_tap85_slope_mv_c=2.9677, v_tap105_slope_mv_c=2.8132, ivdd_core_ua=0.14427, vref_125_v=1.0437
+tempco resb_hbtw: vref_var_mv=6.2975, ptat_dev_pct=2.0021, vce_max_v=0.92647, vbc_fwd_v=-0.34525, ileak_comp_125_na=0.17042, ileak_vb_125_na=0.16525, v_tap85_zero_c=91.216, v_tap105_zero_c=111.88, v_tap85_slope_mv_c=2.9676, v_tap105_slope_mv_c=2.8132, ivdd_core_ua=0.14096, vref_125_v=1.0437
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF maximum minus minimum from 0 to 125 C | at most 12 | 6.2976 | mV | resb_hbtw | 6.2976 | 6.2976 | met on the schematic |
-| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.9852 | % | resb_hbtw | 1.9852 | 1.9852 | met on the schematic |
+| VREF maximum minus minimum from 0 to 125 C | at most 12 | 6.2975 | mV | resb_hbtw | 6.2975 | 6.2975 | met on the schematic |
+| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 2.0021 | % | resb_hbtw | 2.0021 | 2.0021 | met on the schematic |
 | Largest VCE of Q1 and Q2 over 0 to 125 C (stated at 2.4 V, fast, 125 C) | at most 1.3 | 0.92647 | V | resb_hbtw | 0.92647 | 0.92647 | met on the schematic |
 | Largest forward collector-base voltage of Q1 and Q2 over 0 to 125 C (stated at 2.0 V, slow, 0 C) | at most 0.3 | -0.34525 | V | resb_hbtw | -0.34525 | -0.34525 | met on the schematic |
-| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 6.2976 | mV | resb_hbtw | 6.2976 | 6.2976 | missed on the schematic (stretch) |
+| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 6.2975 | mV | resb_hbtw | 6.2975 | 6.2975 | missed on the schematic (stretch) |
 
 ### stability (exit 0)
 
 ```
-stability resb_hbtw temp=125: fc_vb_hz=7782.5, pm_vb_deg=58.38, fc_rb_hz=24223, pm_rb_deg=89.026, pm_deg=58.38
-row loop_pm, met on the schematic: 58.38 deg (at least 45) at resb_hbtw temp=125; 3 values from 58.38 to 68.379
+stability resb_hbtw temp=125: fc_vb_hz=6066.5, pm_vb_deg=67.147, pm_deg=67.147
+row loop_pm, met on the schematic: 67.1472 deg (at least 45) at resb_hbtw temp=125; 3 values from 67.147 to 77.598
 Not a sign-off. Schematic of bg_core, bg_loop, leakcomp, startup, tapmux; runs in build/crossings/resb_hbtw-stability/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 58.38 | deg | resb_hbtw temp=125 | 58.38 | 68.379 | met on the schematic |
+| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 67.147 | deg | resb_hbtw temp=125 | 67.147 | 77.598 | met on the schematic |
 
 ### kick (exit 0)
 
 ```
-kick resb_hbtw: rip_hi=2.4278e-05, rip_lo=-2.6466e-05, shift=-2.7498e-07, d1=6.7429e-07, d2=3.5782e-07, d3=2.8789e-07, d4=2.4587e-07, vref_ripple_mv=0.050744, vref_shift_mv=0.00027498, vref_shift_signed_mv=-0.00027498, dvin1_mv=0.00067429, dvin2_mv=0.00035781, dvin3_mv=0.00028789, dvin4_mv=0.00024587, dvin_max_mv=0.00067429
+kick resb_hbtw: rip_hi=2.3576e-05, rip_lo=-2.2387e-05, shift=-2.7143e-07, d1=6.8265e-06, d2=7.1387e-06, d3=6.8767e-06, d4=6.7682e-06, vref_ripple_mv=0.045963, vref_shift_mv=0.00027143, vref_shift_signed_mv=-0.00027143, dvin1_mv=0.0068265, dvin2_mv=0.0071387, dvin3_mv=0.0068767, dvin4_mv=0.0067682, dvin_max_mv=0.0071387
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -115,7 +115,7 @@ kick resb_hbtw: rip_hi=2.4278e-05, rip_lo=-2.6466e-05, shift=-2.7498e-07, d1=6.7
 ### offset (exit 0)
 
 ```
-offset resb_hbtw: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.5625, trimmed_signed_mv=0.5625, step_trim_mv=1.25, decisions=21, retries=0, decide_us=8.5
+offset resb_hbtw: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.4375, trimmed_signed_mv=0.4375, step_trim_mv=1, decisions=21, retries=0, decide_us=8.26
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -124,26 +124,26 @@ offset resb_hbtw: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, tr
 ### startup (exit 0)
 
 ```
-startup resb_hbtw: vref_settle_us=138.07, sel_vref_dev_pct=0.0645, vref_overshoot_pct=28.997, cal_done_us=1500.1, vref_final_v=1.0384, vref_drift_mv=-0.1139
+startup resb_hbtw: vref_settle_us=232.14, sel_vref_dev_pct=0.0862, vref_overshoot_pct=27.829, cal_done_us=1500.1, vref_final_v=1.0383, vref_drift_mv=-0.1051
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 138.07 | us | resb_hbtw | 138.07 | 138.07 | met on the schematic |
+| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 232.14 | us | resb_hbtw | 232.14 | 232.14 | met on the schematic |
 | Calibration done and flag released, from the start of a 10 us supply ramp | at most 2000 | 1500.1 | us | resb_hbtw | 1500.1 | 1500.1 | met on the schematic |
 
 ### trip (exit 1)
 
 ```
-trip resb_hbtw: pred85_c=91.277, t85_c=91.077, bracket85_c=0.2, err85_c=6.077, runs85=2, move85_mv=0.0022, pred105_c=111.94, t105_c=111.73, bracket105_c=0.2, err105_c=6.735, runs105=2, move105_mv=0.0021, err_c=6.735
+trip resb_hbtw: pred85_c=91.278, t85_c=91.078, bracket85_c=0.2, err85_c=6.078, runs85=2, move85_mv=0.013, pred105_c=111.93, t105_c=111.73, bracket105_c=0.2, err105_c=6.733, runs105=2, move105_mv=0.0084, err_c=6.733
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 6.735 | C | resb_hbtw | 6.735 | 6.735 | missed on the schematic |
-| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 6.077 | C | resb_hbtw | 6.077 | 6.077 | missed on the schematic |
-| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 6.735 | C | resb_hbtw | 6.735 | 6.735 | missed on the schematic |
-| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 91.077 | C | resb_hbtw | 91.077 | 91.077 | measured on the schematic (stretch) |
+| Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 6.733 | C | resb_hbtw | 6.733 | 6.733 | missed on the schematic |
+| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 6.078 | C | resb_hbtw | 6.078 | 6.078 | missed on the schematic |
+| Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 6.733 | C | resb_hbtw | 6.733 | 6.733 | missed on the schematic |
+| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 91.078 | C | resb_hbtw | 91.078 | 91.078 | measured on the schematic (stretch) |
 | Printed: the transistors' trip temperature at the 105 C setting, typical | no limit | 111.73 | C | resb_hbtw | 111.73 | 111.73 | measured on the schematic (stretch) |
 
 ## resw_hbtb
@@ -151,33 +151,33 @@ trip resb_hbtw: pred85_c=91.277, t85_c=91.077, bracket85_c=0.2, err85_c=6.077, r
 ### tempco (exit 0)
 
 ```
-tempco resw_hbtb: vref_var_mv=5.633, ptat_dev_pct=1.8605, vce_max_v=0.96624, vbc_fwd_v=-0.41213, ileak_comp_125_na=0.18276, ileak_vb_125_na=0.18231, v_tap85_zero_c=79.76, v_tap105_zero_c=99.139, v_tap85_slope_mv_c=3.063, v_tap105_slope_mv_c=2.9088, ivdd_core_ua=0.087068, vref_125_v=1.0072
+tempco resw_hbtb: vref_var_mv=5.6334, ptat_dev_pct=1.8607, vce_max_v=0.96624, vbc_fwd_v=-0.41213, ileak_comp_125_na=0.18846, ileak_vb_125_na=0.18231, v_tap85_zero_c=79.76, v_tap105_zero_c=99.139, v_tap85_slope_mv_c=3.063, v_tap105_slope_mv_c=2.9088, ivdd_core_ua=0.084835, vref_125_v=1.0072
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF maximum minus minimum from 0 to 125 C | at most 12 | 5.633 | mV | resw_hbtb | 5.633 | 5.633 | met on the schematic |
-| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8605 | % | resw_hbtb | 1.8605 | 1.8605 | met on the schematic |
+| VREF maximum minus minimum from 0 to 125 C | at most 12 | 5.6334 | mV | resw_hbtb | 5.6334 | 5.6334 | met on the schematic |
+| Largest deviation of dVPTAT/dT from its mean over 0 to 125 C | at most 15 | 1.8607 | % | resw_hbtb | 1.8607 | 1.8607 | met on the schematic |
 | Largest VCE of Q1 and Q2 over 0 to 125 C (stated at 2.4 V, fast, 125 C) | at most 1.3 | 0.96624 | V | resw_hbtb | 0.96624 | 0.96624 | met on the schematic |
 | Largest forward collector-base voltage of Q1 and Q2 over 0 to 125 C (stated at 2.0 V, slow, 0 C) | at most 0.3 | -0.41213 | V | resw_hbtb | -0.41213 | -0.41213 | met on the schematic |
-| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 5.633 | mV | resw_hbtb | 5.633 | 5.633 | missed on the schematic (stretch) |
+| Stretch: VREF variation from 0 to 125 C at typical | at most 5 | 5.6334 | mV | resw_hbtb | 5.6334 | 5.6334 | missed on the schematic (stretch) |
 
 ### stability (exit 0)
 
 ```
-stability resw_hbtb temp=125: fc_vb_hz=5538.6, pm_vb_deg=70.325, fc_rb_hz=16607, pm_rb_deg=84.076, pm_deg=70.325
-row loop_pm, met on the schematic: 70.3251 deg (at least 45) at resw_hbtb temp=125; 3 values from 70.325 to 74.715
+stability resw_hbtb temp=125: fc_vb_hz=4226.2, pm_vb_deg=79.819, pm_deg=79.819
+row loop_pm, met on the schematic: 79.8192 deg (at least 45) at resw_hbtb temp=125; 3 values from 79.819 to 89.244
 Not a sign-off. Schematic of bg_core, bg_loop, leakcomp, startup, tapmux; runs in build/crossings/resw_hbtb-stability/spec
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 70.325 | deg | resw_hbtb temp=125 | 70.325 | 74.715 | met on the schematic |
+| Smallest phase margin of the IP's feedback loops, at both ends of the temperature range | at least 45 | 79.819 | deg | resw_hbtb temp=125 | 79.819 | 89.244 | met on the schematic |
 
 ### kick (exit 0)
 
 ```
-kick resw_hbtb: rip_hi=2.2903e-05, rip_lo=-2.4021e-05, shift=-1.6281e-06, d1=1.8746e-06, d2=-3.8626e-06, d3=-6.9454e-06, d4=-8.4912e-06, vref_ripple_mv=0.046925, vref_shift_mv=0.0016281, vref_shift_signed_mv=-0.0016281, dvin1_mv=0.0018746, dvin2_mv=-0.0038626, dvin3_mv=-0.0069454, dvin4_mv=-0.0084912, dvin_max_mv=0.0084912
+kick resw_hbtb: rip_hi=3.8352e-05, rip_lo=-1.9491e-05, shift=1.2538e-06, d1=9.698e-06, d2=1.8276e-07, d3=-8.3991e-07, d4=3.621e-07, vref_ripple_mv=0.057842, vref_shift_mv=0.0012538, vref_shift_signed_mv=0.0012538, dvin1_mv=0.009698, dvin2_mv=0.00018276, dvin3_mv=-0.00083991, dvin4_mv=0.0003621, dvin_max_mv=0.009698
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -186,7 +186,7 @@ kick resw_hbtb: rip_hi=2.2903e-05, rip_lo=-2.4021e-05, shift=-1.6281e-06, d1=1.8
 ### offset (exit 0)
 
 ```
-offset resw_hbtb: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.5625, trimmed_signed_mv=0.5625, step_trim_mv=1.25, decisions=21, retries=0, decide_us=12.49
+offset resw_hbtb: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, trimmed_mv=0.4375, trimmed_signed_mv=0.4375, step_trim_mv=1, decisions=21, retries=0, decide_us=12.31
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -195,24 +195,24 @@ offset resw_hbtb: raw_mv=0.0625, raw_signed_mv=-0.0625, mm_pair_mv=0, code=0, tr
 ### startup (exit 0)
 
 ```
-startup resw_hbtb: vref_settle_us=301.39, sel_vref_dev_pct=0.0486, vref_overshoot_pct=43.122, cal_done_us=1500.1, vref_final_v=1.0112, vref_drift_mv=-0.188
+startup resw_hbtb: vref_settle_us=353.09, sel_vref_dev_pct=0.0711, vref_overshoot_pct=42.149, cal_done_us=1500.1, vref_final_v=1.0112, vref_drift_mv=-0.2538
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 301.39 | us | resw_hbtb | 301.39 | 301.39 | met on the schematic |
+| VREF within 1% of its final value, from the start of a 10 us supply ramp | at most 500 | 353.09 | us | resw_hbtb | 353.09 | 353.09 | met on the schematic |
 | Calibration done and flag released, from the start of a 10 us supply ramp | at most 2000 | 1500.1 | us | resw_hbtb | 1500.1 | 1500.1 | met on the schematic |
 
 ### trip (exit 0)
 
 ```
-trip resw_hbtb: pred85_c=79.849, t85_c=79.649, bracket85_c=0.2, err85_c=5.351, runs85=2, move85_mv=0.0149, pred105_c=99.219, t105_c=99.019, bracket105_c=0.2, err105_c=5.981, runs105=2, move105_mv=0.0171, err_c=5.981
+trip resw_hbtb: pred85_c=79.85, t85_c=79.65, bracket85_c=0.2, err85_c=5.35, runs85=2, move85_mv=0.0074, pred105_c=99.219, t105_c=99.019, bracket105_c=0.2, err105_c=5.981, runs105=2, move105_mv=0.005, err_c=5.981
 ```
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole circuit at typical: worse trip error of the two settings, after calibration | at most 6 | 5.981 | C | resw_hbtb | 5.981 | 5.981 | met on the schematic |
-| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 5.351 | C | resw_hbtb | 5.351 | 5.351 | met on the schematic |
+| Flag switches within 6 C of the 85 C setting, after calibration | at most 6 | 5.35 | C | resw_hbtb | 5.35 | 5.35 | met on the schematic |
 | Flag switches within 6 C of the 105 C setting, after calibration | at most 6 | 5.981 | C | resw_hbtb | 5.981 | 5.981 | met on the schematic |
-| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 79.649 | C | resw_hbtb | 79.649 | 79.649 | measured on the schematic (stretch) |
+| Printed: the transistors' trip temperature at the 85 C setting, typical | no limit | 79.65 | C | resw_hbtb | 79.65 | 79.65 | measured on the schematic (stretch) |
 | Printed: the transistors' trip temperature at the 105 C setting, typical | no limit | 99.019 | C | resw_hbtb | 99.019 | 99.019 | measured on the schematic (stretch) |
