@@ -30,9 +30,9 @@
 * Why Ct is no larger (design note on the tap charge at start-up): at start-up the string
 * charges both Ct and inp's Ch from M6's I6 alone (19 nA at slow 0 C), and VREF lacks
 * RP x the current that still goes into them. With 2 pF each the charge was 3.2 pC at slow
-* and the held start settled in 499 us of its 500 us row; with 1 pF, 342 us. Smaller still
+* and the held start settled in 499 us of its 500 us row; with 1 pF, 332 us. Smaller still
 * trades the ramp start for it: after the power-up overshoot (design note 08) VREF comes in
-* from above, and at slow vref_settle read 289 / 400 / 412.5 us with 2 / 1 / 0.75 pF, and
+* from above, and at slow vref_settle read 289 / 404 / 412.5 us with 2 / 1 / 0.75 pF, and
 * with 0.75 pF the kick bench at slow stopped on 'timestep too small' (design note 72).
 * Gates are small: their drain junctions and off leakage sit on nodes of 10-20 MOhm
 * source impedance, and at 125 C every pA is 0.02-0.05 mV of error.
@@ -62,7 +62,7 @@ Xriso vb vi vss rhigh w=0.5u l=200u b=28
 
 * Tap-side capacitors 1 pF each (25.8 x 25.8 um), always on the string: four times Ch, so
 * a tap's connection moves it by a fifth of its distance from VREF, and small enough for the
-* string to charge them at start-up (the held start at slow in 342 us against 499 us with
+* string to charge them at start-up (the held start at slow in 332 us against 499 us with
 * 2 pF; above). vi's capacitor 2 pF (36.5 x 36.5 um):
 * a smaller one started the core later in the held start at slow (458.6 us with 1 pF on vi
 * and on the taps, against 341.6 us with 1 pF on the taps alone); inn's RC is then about

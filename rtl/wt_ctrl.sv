@@ -71,11 +71,16 @@ module wt_ctrl (
   logic          sel_tap;  // setting of the tap the controller measures
   logic          dec_en;   // the comparator evaluates in the present cycle
 
+  // A cycle whose decision is used: the search (C_FIRST..C_LAST) and the trip (C_TRIP on).
+  function automatic logic decides(input logic [CW-1:0] c);
+    return ((c >= C_FIRST) & (c <= C_LAST)) | (c >= C_TRIP);
+  endfunction
+
   // The decision sampled at this falling edge, and its kind.
   wire in_srch  = (cyc >= C_FIRST) & (cyc <= C_LAST);
   wire in_trip  = (cyc >= C_TRIP);
   // Decisions are used in the search and the trip cycles, the only cycles it evaluates in.
-  wire dec      = dec_en & (in_srch | in_trip);
+  wire dec      = dec_en & decides(cyc);
   wire miss     = dec & ~vld;                     // no decision made: restart
   wire sel_chg  = (sel_s != sel_tap);
 
@@ -109,7 +114,7 @@ module wt_ctrl (
       // the core: VREF clocked and idle differ by under 2 uV in the mean (kick bench), so
       // the quiet cycles do not move the first decision after them, which the duty of an
       // earlier form had to prevent (design notes on the comparator's duty and on CI time).
-      dec_en  <= ((cyc_nxt >= C_FIRST) & (cyc_nxt <= C_LAST)) | (cyc_nxt >= C_TRIP);
+      dec_en  <= decides(cyc_nxt);
 
       // Comparator inputs: shorted at VREF in cycles 0..9, one tap from cycle 10 on.
       cal     <= (cyc_nxt < C_TAP);
