@@ -1,6 +1,7 @@
 # witness-therm: build, test and sign-off.
 #   make trip    the main job: the whole circuit at typical, trip temperatures printed
 #   make check   what CI runs: build from source, unit tests, signoff run on every configuration
+#   make layout  bg_core's layout from the kit's KLayout PCells (build/gds/bg_core.gds) and its PNG
 #   make crossings  each block's shortest bench at the specification's crossings (not in CI),
 #                docs/crossings.md
 #   make supply-logic  the 1.2 V current with the controller as kit cells (not in CI)
@@ -11,11 +12,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 T0 := $(shell date +%s)
 timed = echo "[make] $(1): $$(( $$(date +%s) - $(T0) )) s"
 
-.PHONY: check build ctrl unit signoff pending trip crossings supply-logic trip-mismatch sim-% clean
+.PHONY: check build ctrl layout unit signoff pending trip crossings supply-logic trip-mismatch sim-% clean
 
 check: build unit pending signoff
 
-build: ctrl
+build: ctrl layout
+
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bg_core.py -rd out=build/gds/bg_core.gds
+	@$(call timed,layout drawn)
 
 ctrl:
 	bash scripts/build_ctrl.sh

@@ -12,8 +12,11 @@
 *   dvin1_mv..dvin4_mv  v(inp) - v(inn) clocked against idle (the DC value) 1 us before
 *                   each clock rise, as the input switches then hold it for the decision;
 *                   dvin_max_mv the largest magnitude
-* Everything from the schematic.
+* bg_core from its extracted layout, the other blocks from their schematics.
 .include $ROOT/top/wt_analog.spice
+* the KLU solver: the extracted core's coupling capacitors made the default one three
+* times slower a time point (design note 74)
+.options klu
 .param ckhi=0
 * ckhi: 0 holds the clock low (idle), 1 clocks it
 Vvdd  vdd_s  0 PWL(0 0 10u {vdd})

@@ -10,11 +10,15 @@
 * in the cold, and at tens of nA x 1 V (tens of nW) the device heats by well under 1 mK.
 * Matched devices are separate instances, never m=: the kit draws each instance's
 * emitter area with 10% sigma, and only separate instances average it.
-* Substrate (bn) of every HBT is vss.
+* Substrate (bn) of every HBT is vss. Every HBT but Q1's is one unit, Nx=4: unit devices,
+* and the layout's extracted netlist keeps each as drawn (design note 73).
 *
-* rhigh, w = 0.5 um: about 2.96 kOhm per um of length at 27 C typical (1360 ohm/sq on
-* the 0.46 um effective width) plus about 28 kOhm of heads. RD, RP and RT are one
+* rhigh, w = 0.5 um: 3.24 kOhm per um of length at 27 C typical (the kit's model, a DC
+* operating point of 10, 20 and 100 um pieces) and 0.3 kOhm of heads. RD, RP and RT are one
 * material, so rhigh's -2300 ppm/K cancels in the ratios that set VREF and the trips.
+* The layout draws the string as 104 equal units of 61 um (layout/bg_core.py): RD 10, RP 31,
+* RT1 54, RT2 8, RT3 1, interleaved about one centre; the lengths below are those sums, and
+* LVS merges the units in series.
 .subckt bg_core c1 c2 vb e tt t85 t105 ra rb vdd vss
 
 * ---- Q1: 8 instances of Nx=1, emitters straight on e (IC/8 = about 3.8 nA each at 27 C)
@@ -27,72 +31,116 @@ xq1f c1 vb e vss npn13G2 Nx=1 selft=0
 xq1g c1 vb e vss npn13G2 Nx=1 selft=0
 xq1h c1 vb e vss npn13G2 Nx=1 selft=0
 
-* ---- Q2: 8 instances of Nx=8 (8x Q1's emitter area in all), emitters on e2 above RD
-xq2a c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2b c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2c c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2d c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2e c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2f c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2g c2 vb e2 vss npn13G2 Nx=8 selft=0
-xq2h c2 vb e2 vss npn13G2 Nx=8 selft=0
+* ---- Q2: 16 instances of Nx=4 (8x Q1's emitter area in all), emitters on e2 above RD
+xq2_1 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_2 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_3 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_4 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_5 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_6 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_7 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_8 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_9 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_10 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_11 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_12 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_13 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_14 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_15 c2 vb e2 vss npn13G2 Nx=4 selft=0
+xq2_16 c2 vb e2 vss npn13G2 Nx=4 selft=0
 
 * ---- Resistor string, rhigh w=0.5u
-* RD: dVBE = VT ln8 = 55 mV at 27 C over 1.83 MOhm -> IC = 30 nA
+* RD (10 units, 1.98 MOhm at 27 C typical): IC = dVBE/RD, dVBE = VT ln8 = 54 mV at 27 C
 xrd  e2   e    vss rhigh w=0.5u l=610u
-* RP: VPTAT = RP (2 IC + I6) = 0.51 V at 27 C, the PTAT half of a flat VREF (1.023 V)
+* RP (31 units): VPTAT = RP (2 IC + I6) = 0.51 V at 27 C, the PTAT half of a flat VREF
 xrp  e    vss  vss rhigh w=0.5u l=RPL
-* RT, e -> t105: I6 R = VBE1 at 105 C
+* RT1 (54 units), e -> t105: I6 R = VBE1 at 105 C
 xrt1 e    t105 vss rhigh w=0.5u l=RT1L
-* RT, t105 -> t85: I6 R = VBE1 at 85 C
+* RT2 (8 units), t105 -> t85: I6 R = VBE1 at 85 C
 xrt2 t105 t85  vss rhigh w=0.5u l=RT2L
-* RT, t85 -> tt: a short head so that M6's drain is not a tap
-xrt3 t85  tt   vss rhigh w=0.5u l=60u
-* lengths: RP 1880 um (VREF flat within 0.3 mV at typical), RT1 3284 um and RT2 527 um
-* (taps cross VREF at 84.7 and 104.6 C at typical)
-.param RPL=1880u RT1L=3284u RT2L=527u
+* RT3 (1 unit), t85 -> tt: a short head so that M6's drain is not a tap
+xrt3 t85  tt   vss rhigh w=0.5u l=61u
+* lengths in whole units of 61 um: RP 1891 um, RT1 3294 um, RT2 488 um (figures of the
+* extracted core: design note 73)
+.param RPL=1891u RT1L=3294u RT2L=488u
 
-* ---- Collector-substrate balance (cut-off: base and emitter on vss). The kit's
-* collector-substrate leakage scales as (Nx/4)^0.7 a device: Q2 holds 8 x 1.625 = 13.0
-* units, Q1 8 x 0.379 = 3.03; c1 gets 5 x Nx=8 + 1 x Nx=10 = 10.02 units, so both
-* collectors leak 13.0 units and the mirror stays balanced at 125 C.
-xbc1a c1 vss vss vss npn13G2 Nx=8 selft=0
-xbc1b c1 vss vss vss npn13G2 Nx=8 selft=0
-xbc1c c1 vss vss vss npn13G2 Nx=8 selft=0
-xbc1d c1 vss vss vss npn13G2 Nx=8 selft=0
-xbc1e c1 vss vss vss npn13G2 Nx=8 selft=0
-xbc1f c1 vss vss vss npn13G2 Nx=10 selft=0
-* M6 copies m x (IC + the 13.0 units that leak out of c1), m = 1: tt sinks the same
-* 13.0 units (8 x Nx=8) so that only m x IC flows down RT.
-xbtta tt vss vss vss npn13G2 Nx=8 selft=0
-xbttb tt vss vss vss npn13G2 Nx=8 selft=0
-xbttc tt vss vss vss npn13G2 Nx=8 selft=0
-xbttd tt vss vss vss npn13G2 Nx=8 selft=0
-xbtte tt vss vss vss npn13G2 Nx=8 selft=0
-xbttf tt vss vss vss npn13G2 Nx=8 selft=0
-xbttg tt vss vss vss npn13G2 Nx=8 selft=0
-xbtth tt vss vss vss npn13G2 Nx=8 selft=0
+* ---- Collector-substrate balance (cut-off: base and emitter on vss). At 125 C the kit's
+* collector-substrate leakage is 237 pA for an Nx=4 device and 87 pA for Nx=1: Q2 leaks
+* 16 x 237 = 3.79 nA out of c2, Q1 8 x 87 = 0.70 nA out of c1, so c1 gets 13 Nx=4 devices
+* (3.08 nA) and both collectors leak 3.79 nA: the mirror stays balanced at 125 C.
+xbc1_1 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_2 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_3 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_4 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_5 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_6 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_7 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_8 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_9 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_10 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_11 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_12 c1 vss vss vss npn13G2 Nx=4 selft=0
+xbc1_13 c1 vss vss vss npn13G2 Nx=4 selft=0
+* M6 copies m x (IC + the 3.79 nA that leak out of c1), m = 1: tt sinks the same
+* 3.79 nA (16 x Nx=4) so that only m x IC flows down RT.
+xbtt_1 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_2 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_3 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_4 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_5 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_6 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_7 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_8 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_9 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_10 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_11 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_12 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_13 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_14 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_15 tt vss vss vss npn13G2 Nx=4 selft=0
+xbtt_16 tt vss vss vss npn13G2 Nx=4 selft=0
 
 * ---- Leakage replicas, cut off: collector at vdd, base tied to emitter. The
-* collector-base leakage scales with Nx: Q1 = 8 x Nx=1 (8), Q2 = 8 x Nx=8 (64).
-* Set A on ra: Q1a (1 x Nx=8), Q2a (6 x Nx=10 + 1 x Nx=4), M5a's source.
-xr1a  vdd ra ra vss npn13G2 Nx=8 selft=0
-xr2a1 vdd ra ra vss npn13G2 Nx=10 selft=0
-xr2a2 vdd ra ra vss npn13G2 Nx=10 selft=0
-xr2a3 vdd ra ra vss npn13G2 Nx=10 selft=0
-xr2a4 vdd ra ra vss npn13G2 Nx=10 selft=0
-xr2a5 vdd ra ra vss npn13G2 Nx=10 selft=0
-xr2a6 vdd ra ra vss npn13G2 Nx=10 selft=0
-xr2a7 vdd ra ra vss npn13G2 Nx=4 selft=0
-* Set B on rb: Q1b, Q2b the same, M5a's drain.
-xr1b  vdd rb rb vss npn13G2 Nx=8 selft=0
-xr2b1 vdd rb rb vss npn13G2 Nx=10 selft=0
-xr2b2 vdd rb rb vss npn13G2 Nx=10 selft=0
-xr2b3 vdd rb rb vss npn13G2 Nx=10 selft=0
-xr2b4 vdd rb rb vss npn13G2 Nx=10 selft=0
-xr2b5 vdd rb rb vss npn13G2 Nx=10 selft=0
-xr2b6 vdd rb rb vss npn13G2 Nx=10 selft=0
-xr2b7 vdd rb rb vss npn13G2 Nx=4 selft=0
+* collector-base leakage is 2.4 pA an emitter at 125 C, whatever the device's Nx: Q1 holds
+* 8 emitters and Q2 64, so each set holds 72: 18 x Nx=4.
+* Set A on ra: the copies of Q1 and Q2, and M5a's source.
+xra_1 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_2 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_3 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_4 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_5 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_6 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_7 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_8 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_9 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_10 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_11 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_12 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_13 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_14 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_15 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_16 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_17 vdd ra ra vss npn13G2 Nx=4 selft=0
+xra_18 vdd ra ra vss npn13G2 Nx=4 selft=0
+* Set B on rb: the same, and M5a's drain.
+xrb_1 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_2 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_3 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_4 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_5 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_6 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_7 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_8 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_9 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_10 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_11 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_12 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_13 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_14 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_15 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_16 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_17 vdd rb rb vss npn13G2 Nx=4 selft=0
+xrb_18 vdd rb rb vss npn13G2 Nx=4 selft=0
 * M5a: M5's size, gate at vdd (off); its drain-well junction copies M5's on vb.
 xm5a rb vdd ra vdd sg13_hv_pmos w=0.67u l=40u
 .ends bg_core

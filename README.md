@@ -77,10 +77,37 @@ CI's wall time in that run was 18.2 minutes on 8 cores, and the CPU time of all 
 of 30 minutes and the 180 CPU-minutes a 2-core machine allows. Where the time goes and what
 was cut: design note 71.
 
+## Layout
+
+bg_core, the Brokaw core with its balance devices and leakage replicas, is drawn
+(`make layout`: layout/bg_core.py places the kit's KLayout PCells and wires them; the GDS goes
+to build/, the picture below is drawn by layout/bg_core_png.py). 204.4 x 155.9 um, 31,880 um^2
+(signoff's bg_core.area_um2), 1,445 fF of extracted wiring.
+
+![bg_core layout](docs/figures/bg_core_layout.png)
+
+- Left, the HBTs in abutting rows, one orientation: Q1 (8 x Nx=1) and Q2 (16 x Nx=4) in four
+  rows, each its own mirror image (Q2 Q1 Q2 Q2 Q1 Q2, Q1 Q2 Q2 Q2 Q2 Q1), so both centroids sit
+  at the array's centre; dummies at the rows' ends and in a row above and below; beside them
+  the collector-substrate balance devices (13 on c1 below, 16 on tt above) and the two replica
+  sets (18 each), every one a unit Nx=4 device like Q2's (design note 73); M5a at the bottom,
+  its well tied every 10 um.
+- Right, the resistor string as 104 equal rhigh units of 61 um in two rows: RD (10), RP (31),
+  RT1 (54) and RT2 (8) in blocks placed mirror-wise about one centre column (RD in the middle),
+  RT3 (1); dummies at the ends.
+- Between them the spines (Metal2, one a net, the ports labelled on them); a p+ guard ring
+  round the whole, on vss.
+- signoff/bg_core.toml (kind analog): the kit's DRC with zero errors, LVS (89 HBTs, M5a and the
+  string's five resistors after series merging; 11 ports), the extracted netlist, one row on
+  the core alone (VREF over 0 to 125 C: 0.92 / 1.28 / 1.89 mV at typ / slow / fast, limit
+  12; `signoff run signoff/bg_core.toml`, 2026-12-25), and a planted layout fault (tests/faults/q1_on_q2_nets.patch: a Q1 wired as a Q2) that
+  LVS catches. Every bench of signoff/witness_therm.toml simulates this extracted netlist.
+
 ## Set-up on a fresh machine
 
-The project needs the machine's ngspice 45, Icarus Verilog, Yosys, the IHP SG13G2 kit under
-`$PDK_ROOT`, and **`signoff`**, the project's sign-off tool. Only a `signoff run` whose last
+The project needs the machine's ngspice 45, Icarus Verilog, Yosys, KLayout (with the kit's
+PCells), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
+project's sign-off tool. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the
 pending list, `signoff/pending`, which CI prints.
 
@@ -104,11 +131,12 @@ the controller as kit cells (its deck is not yet robust enough for CI, design no
 | path | what |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the kit's devices |
+| `layout/` | `bg_core.py`, the core's layout from the kit's KLayout PCells (`make layout`, build/gds/bg_core.gds), and `bg_core_png.py`, its picture |
 | `top/wt_analog.spice` | the blocks wired; `top/wt_ctrl_cosim.spice`: the controller's RTL in ngspice (d_cosim, Icarus) behind kit buffers |
 | `rtl/wt_ctrl.sv` | the controller |
 | `benches/` | ngspice decks and Icarus benches of the sign-off |
 | `scripts/` | command benches (trip search, offset search), post-processing, the controller's build (synthesis, conversion to SPICE) |
-| `signoff/` | the configuration, the locked limits' copy, the project's own case rows (kickback, planted offset, SEL change), the pending list; `signoff/crossings/` and `signoff/supply_logic/` hold the configurations of `make crossings` and `make supply-logic`, which CI does not run |
+| `signoff/` | the configuration, bg_core's own (kind analog: DRC, LVS, its extracted netlist), the locked limits' copy, the project's own case rows (kickback, planted offset, SEL change), the pending list; `signoff/crossings/` and `signoff/supply_logic/` hold the configurations of `make crossings` and `make supply-logic`, which CI does not run |
 | `tests/` | unit tests of the measurement code and the RTL |
 | `docs/` | design notes, the review table, `docs/notes/` for design failures met and fixed |
 | `doc/design_review.rst` | cases of the second design review |

@@ -1,21 +1,24 @@
 # witness-therm bandgap: design note
 
-All figures here are from the schematic (cells/bg_core, bg_loop, leakcomp, startup), run
-with the kit's ngspice models; each says which bench and corner made it.
+The figures here are from the schematic (cells/bg_core, bg_loop, leakcomp, startup), run
+with the kit's ngspice models, unless they say that they come from the extracted core (bg_core
+drawn, design notes 73 and 74); each says which bench and corner made it.
 
 ## Topology
 
-- **bg_core.** Brokaw pair: Q1 = 8 separate npn13G2 of Nx = 1, Q2 = 8 separate npn13G2 of
-  Nx = 8 (1:8 emitter area; separate instances so the kit's per-instance 10% area draw
-  averages). RD (rhigh 0.5 x 610 um, about 1.83 MOhm) in Q2's emitter sets IC = dVBE/RD,
-  30 nA a branch at 27 C. RP (0.5 x 1880 um, about 5.6 MOhm) from e to vss carries
-  2 IC + I6. RT on top of e: e -> t105 (0.5 x 3284 um) -> t85 (0.5 x 527 um) -> tt
-  (0.5 x 60 um). Collector-substrate balance: 5 x Nx = 8 + 1 x Nx = 10 cut-off devices on
-  c1 (c1 and c2 then leak the same 13.0 units of (Nx/4)^0.7), 8 x Nx = 8 on tt (m = 1 times
-  c1's total). Replica sets A (ra) and B (rb): Q1 copy 1 x Nx = 8, Q2 copy 6 x Nx = 10 +
-  1 x Nx = 4 (collector-base leakage scales with Nx: 8 and 64), and M5a (M5's size, gate at
-  vdd) with its source on ra and drain on rb. selft = 0 everywhere: the self-heating node
-  stalls at zero current and in the cold, and tens of nW heat a device by well under 1 mK.
+- **bg_core.** Brokaw pair: Q1 = 8 separate npn13G2 of Nx = 1, Q2 = 16 separate npn13G2 of
+  Nx = 4 (1:8 emitter area; separate instances so the kit's per-instance 10% area draw
+  averages; every HBT but Q1 is one unit, Nx = 4, design note 73). RD (rhigh 0.5 x 610 um,
+  10 units of 61 um, 1.98 MOhm at 27 C typical) in Q2's emitter sets IC = dVBE/RD. RP (31 units,
+  1891 um) from e to vss carries 2 IC + I6. RT on top of e: e -> t105 (54 units, 3294 um)
+  -> t85 (8 units, 488 um) -> tt (1 unit). Collector-substrate balance: 13 x Nx = 4 cut-off
+  devices on c1 (Q2 leaks 16 x 237 pA at 125 C, Q1 8 x 87 pA: c1 and c2 then leak the same
+  3.79 nA), 16 x Nx = 4 on tt (m = 1 times c1's leakage). Replica sets A (ra) and B (rb):
+  18 x Nx = 4 each (collector-base leakage is 2.4 pA an emitter: Q1's 8 and Q2's 64), and
+  M5a (M5's size, gate at vdd) with its source on ra and drain on rb. selft = 0 everywhere:
+  the self-heating node stalls at zero current and in the cold, and tens of nW heat a device
+  by well under 1 mK. Drawn (layout/bg_core.py): see the README's layout section; the
+  benches simulate its extracted netlist.
 - **bg_loop.** M3/M4/M6 sg13_hv_pmos 4/40 um (W/L = 0.1: VSG 0.74 to 0.79 V at typical over
   0..125 C); M5 0.67/40 um with the PTAT sink M7 (0.67/40, 5 nA) -> M8/M9 (NMOS 1/20 um) on
   vb, so v(c2) sits within 8 mV of v(c1); Miller capacitor about 1.35 pF (cap_cmim
@@ -127,5 +130,6 @@ power-up"). The whole-circuit startup bench (comparator, controller) was not run
   cold is set by fA and did not converge over mismatch; the NMOS mirror stands.
 - Start-up overshoot, 24 to 36% (plan: under 2%); Q1 saturates at the peak (note 08); the
   held start and the tap capacitors' charging (notes 69, 70, 72).
-- The resistor string is drawn as five lengths; the plan's unit-resistor string with
-  interleaving is for layout.
+- The figures of this note before design note 73 are from the schematic of the time (Q2 as
+  8 x Nx = 8, the string in five lengths); the README's results table carries the extracted
+  core's.
