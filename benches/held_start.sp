@@ -13,7 +13,7 @@
 * at the slow corner, and a seed from a transient would start the core.
 * gmin = 1e-15 S: the zero state's leakage is the models', not ngspice's 1e-12 S across
 * every junction (design note 11).
-* Figures, from bg_core's extracted layout and the other blocks' schematics, over a 1 ms run (largest step 1 us):
+* Figures, from the schematic, over a 1 ms run (largest step 1 us):
 *   vref_final_v        VREF's mean over the run's last 50 us
 *   vref_drift_mv       that mean minus the mean over the 50 us before it
 *   vref_settle_us      time from the release after which VREF stays within 1% of its final
@@ -57,7 +57,14 @@ cin_p inp 0 5f
 cin_n inn 0 5f
 xnbc ib_cmp  ib_cmp  0 0 sg13_hv_nmos w=1u l=4u
 xnbt ib_trim ib_trim 0 0 sg13_hv_nmos w=1u l=4u
-* ---- estimated wire loads, as in the analog top (bg_core's own nets are in its extracted layout)
+* ---- estimated wire loads, as in the analog top
+cw_c1 c1 0 2f
+cw_c2 c2 0 2f
+cw_vb vb 0 5f
+cw_e  e  0 2f
+cw_tt tt 0 2f
+cw_t85 t85 0 3f
+cw_t105 t105 0 3f
 cw_inp inp 0 3f
 cw_inn inn 0 3f
 cw_ibc ib_cmp 0 5f

@@ -12,11 +12,8 @@
 *   dvin1_mv..dvin4_mv  v(inp) - v(inn) clocked against idle (the DC value) 1 us before
 *                   each clock rise, as the input switches then hold it for the decision;
 *                   dvin_max_mv the largest magnitude
-* bg_core from its extracted layout, the other blocks from their schematics.
+* Everything from the schematic.
 .include $ROOT/top/wt_analog.spice
-* the KLU solver: the extracted core's coupling capacitors made the default one three
-* times slower a time point (design note 74)
-.options klu
 .param ckhi=0
 * ckhi: 0 holds the clock low (idle), 1 clocks it
 Vvdd  vdd_s  0 PWL(0 0 10u {vdd})
@@ -43,18 +40,19 @@ xa vdd vddl 0 ck cal en85 en105 tr0 tr1 tr2 tr3 tr4 trs cmp vld wt_analog
 .save v(xa.vb) v(xa.inp) v(xa.inn)
 .control
 * the idle run, then the clocked one, each put on the same 0.1 us grid over the window
-* (largest step 0.5 us: with 1 us the slow corner stopped on a regeneration of the comparator,
-* design note 65; the grid is tstep, 0.2 us)
+* (largest step 0.25 us: with 1 us the slow corner stopped on a regeneration of the comparator,
+* design note 65, and with 0.5 us it did again once the core's HBTs became Nx=4 units, design
+* note 75; the grid is tstep, 0.2 us)
 alterparam ckhi=0
 reset
-tran 0.2u 1.1m 0 0.5u
+tran 0.2u 1.1m 0 0.25u
 linearize v(xa.vb) v(xa.inp) v(xa.inn)
 set idleplot = $curplot
 let idle_vb = v(xa.vb)
 let idle_dv = v(xa.inp) - v(xa.inn)
 alterparam ckhi=1
 reset
-tran 0.2u 1.1m 0 0.5u
+tran 0.2u 1.1m 0 0.25u
 linearize v(xa.vb) v(xa.inp) v(xa.inn)
 let idle_vb = {$idleplot}.idle_vb
 let idle_dv = {$idleplot}.idle_dv

@@ -59,7 +59,14 @@ cin_p inp 0 5f
 cin_n inn 0 5f
 xnbc ib_cmp  ib_cmp  0 0 sg13_hv_nmos w=1u l=4u
 xnbt ib_trim ib_trim 0 0 sg13_hv_nmos w=1u l=4u
-* ---- estimated wire loads, as in the analog top (bg_core's own nets are in its extracted layout)
+* ---- estimated wire loads, as in the analog top
+cw_c1 c1 0 2f
+cw_c2 c2 0 2f
+cw_vb vb 0 5f
+cw_e  e  0 2f
+cw_tt tt 0 2f
+cw_t85 t85 0 3f
+cw_t105 t105 0 3f
 cw_inp inp 0 3f
 cw_inn inn 0 3f
 cw_ibc ib_cmp 0 5f

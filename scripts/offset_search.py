@@ -127,8 +127,6 @@ def circuit_lines(header, netlist, settle=False, planted=False):
     lines = [
         "* offset bench: the comparator behind its tap multiplexer, biased by the bandgap",
         ".include %s" % header,
-        "* the KLU solver: the extracted core's coupling capacitors (design note 74)",
-        ".options klu",
         ".include %s" % netlist,
         ("Vdd vdd 0 pwl(0 0 10u {vdd})" if settle else "Vdd vdd 0 {vdd}"),
         "* bias and VREF from the bandgap (its own taps unloaded: the tap is the stimulus)",
@@ -496,15 +494,8 @@ def search_deck(header, netlist, vdd, nodeset, planted_steps=None, attempts=ATTE
 
 # ---- reading the runs ----------------------------------------------------------------
 
-# The tap's nodes behind ideal sources (Etap, Vdiff): their sources set them, and the KLU
-# solver refuses a node set on a node that has no element of its own on the matrix's
-# diagonal (design note 74).
-SOURCE_NETS = ("tref", "tsrc")
-
-
 def last_point_nodeset(raw_text):
-    """.nodeset lines from the last point of an ngspice ascii raw file (voltages only; not
-    SOURCE_NETS)."""
+    """.nodeset lines from the last point of an ngspice ascii raw file (voltages only)."""
     lines = raw_text.splitlines()
     try:
         nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
@@ -531,8 +522,6 @@ def last_point_nodeset(raw_text):
             continue
         m = re.fullmatch(r"v\((.*)\)", name)
         node = m.group(1) if m else name
-        if node in SOURCE_NETS:
-            continue
         out.append(".nodeset v(%s)=%.6g" % (node, float(val)))
     if not out:
         raise BenchError("start-up run: no node voltages")

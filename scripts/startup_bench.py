@@ -10,7 +10,7 @@ VREF's band is judged against the same run's final value, the mean of VREF over 
 FINAL_CYCLES whole clock cycles, in the state the IP works in (a tap on, the comparator
 clocked); a run whose VREF still drifts at its end (the means of its last two cycles apart
 by more than DRIFT_LIMIT of the final value) fails.
-Prints, from bg_core's extracted layout and the other blocks' schematics:
+Prints, from the schematic:
   vref_settle_us     time from the start of the supply ramp after which VREF stays
                      within 1% of its final value, to the end of the run
   vref_overshoot_pct largest excursion above the final value, in % of it
@@ -100,8 +100,7 @@ def main():
                                  sel_change=SEL_CHANGE)
     for name, value in figures(times, vb, ready, sim.vddl).items():
         print(f"{name} = {value:.4f}")
-    print("note: start-up figures from the extracted core and the other blocks' schematics, "
-          "whole circuit with the controller's RTL in Icarus")
+    print("note: start-up figures from the schematic, whole circuit with the controller's RTL in Icarus")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,7 @@ supplies). In CI (`python3 scripts/supply_bench.py`) run 1 alone: ivdd_ua and th
 shifters' share of the 1.2 V current. With --cells (`make supply-logic`, outside CI,
 through signoff/supply_logic/witness_therm_supply_logic.toml) run 2 as well, and ivddl_na:
 the cells' deck still stops on 'timestep too small' at some clock edges (design note 44),
-and a stop there would void the 2.2 V figure with it. Both runs are from bg_core's extracted
-layout and the other blocks' schematics:
+and a stop there would void the 2.2 V figure with it. Both runs are from the schematic:
 
 1. The whole circuit with its controller's RTL in Icarus (d_cosim) behind kit buffers, as
    the trip and start-up benches run it: both rails ramped in 10 us, power-up wait,
@@ -295,7 +294,7 @@ def main(argv):
     print(f"ivdd_ua = {ivdd_ua:.5f}")
     print(f"ivddl_ls_na = {ls_ua * 1e3:.3f}")
     print(f"ready_us = {ready_us:.1f}")
-    print(f"note: extracted core, other blocks schematic. 2.2 V and the level shifters' 1.2 V side from the whole circuit with the "
+    print(f"note: schematic. 2.2 V and the level shifters' 1.2 V side from the whole circuit with the "
           f"controller's RTL in Icarus (trim trs,tr4..tr0 = {''.join(map(str, code_rtl))}); the RTL's kit "
           f"output buffers drew {stand_in_ua * 1e3:.3f} nA, not counted")
     if not cells:

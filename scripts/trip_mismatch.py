@@ -168,15 +168,24 @@ def summarise(rows):
     return out
 
 
+def core_source(config=CONFIG):
+    """Which bg_core the configuration simulates: its extracted layout where the configuration
+    gives bg_core a `layout` ([[cell]]), else its schematic, as every other block."""
+    text = open(config).read()
+    drawn = re.search(r'\[\[cell\]\]\s*\nname\s*=\s*"bg_core"\s*\nlayout\s*=', text)
+    if drawn:
+        return "bg_core from its extracted layout (layout/bg_core.py), the other blocks from their schematics"
+    return "Schematic: every block, bg_core too"
+
+
 def report(rows, summ, runs, date):
     n = summ["n"]
     lines = [
         "# Untrimmed trip spread over mismatch",
         "",
         f"Written by scripts/trip_mismatch.py (`make trip-mismatch`) on {date}; do not edit by",
-        "hand. bg_core from its extracted layout (layout/bg_core.py), the other blocks from",
-        "their schematics; typical corner (tt, 2.2 V), mismatch samples with signoff's fixed",
-        f"seeds 1 to {n}.",
+        f"hand. {core_source()}; typical corner (tt, 2.2 V), mismatch samples with",
+        f"signoff's fixed seeds 1 to {n}.",
         "",
         "Beside it, the same 50 samples on the schematic before the core was drawn (this",
         "report's run of 2026-12-25 at commit 4a97a18: Q2 as 8 x Nx=8, the string in five",
@@ -194,8 +203,10 @@ def report(rows, summ, runs, date):
         "moved by the comparator's signed residual after its power-up trim (offset bench),",
         "over the slope of v(tap) - VREF at the crossing: trip = crossing - Vos / slope",
         "(cmp = 1 where v(tap) - VREF + Vos > 0). Sigma is the sample standard deviation",
-        "(n - 1); worst is the sample farthest from the setting. Sample k has the same seed,",
-        "and the same bandgap draw, in both benches (design note 16): each row is one part.",
+        "(n - 1); worst is the sample farthest from the setting. Sample k has the same seed",
+        "in both benches; on the schematic both drew the same bandgap (design note 16: VREF",
+        "at 27 C a constant 0.48 mV apart in each of samples 1 to 10), which was not checked",
+        "again on the extracted core.",
         "",
         "| figure | 85 C setting | 105 C setting |",
         "|---|---|---|",

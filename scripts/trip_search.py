@@ -16,7 +16,7 @@ had not settled.
 
 Prints t85_c, t105_c (bracket midpoints), err85_c, err105_c, err_c (the worse), the
 predictions, bracket widths, the runs made, and the largest movement of the input across
-a run's decisions. bg_core is its extracted layout, the other blocks their schematics.
+a run's decisions. Everything here is from the schematic.
 """
 
 import math
@@ -205,8 +205,7 @@ def main():
         print(f"runs{s} = {bench.runs[s]}")
         print(f"move{s}_mv = {bench.moves[s] * 1e3:.4f}")
     print(f"err_c = {worst:.3f}")
-    print("note: trip temperatures from the extracted core and the other blocks' schematics, "
-          "whole circuit with the controller's RTL in Icarus")
+    print("note: trip temperatures from the schematic, whole circuit with the controller's RTL in Icarus")
 
 
 if __name__ == "__main__":

@@ -23,13 +23,6 @@ SETTLE = 1.5e-3
 PERIOD = 100e-6          # the controller's clock: 10 kHz
 
 
-
-# The whole circuit's decks solve with KLU: with bg_core's extracted netlist (its 104 string
-# units and some 1,100 coupling capacitors) the default Sparse solver took three times the
-# schematic's time a point, KLU 1.3 times, with the same waveforms to 0.1 uV (design note 74).
-# Not for .noise, which KLU breaks (comp_noise keeps Sparse).
-SOLVER = "\n* the KLU solver (design note 74)\n.options klu\n"
-
 class BenchError(RuntimeError):
     """A simulation or a measurement that can't be decided: the bench fails."""
 
@@ -127,8 +120,7 @@ class Sim:
         (self.dir / "wt_ctrl_cosim.spice").write_text(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), cosim))
 
     def header_at(self, temp):
-        """The configuration's header at temp, and the KLU solver (SOLVER)."""
-        return re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:.4f}", self.header) + SOLVER
+        return re.sub(r"(?m)^\.temp\s.*$", f".temp {temp:.4f}", self.header)
 
     def ngspice(self, name, deck):
         path = self.dir / f"{name}.sp"

@@ -65,12 +65,6 @@ def test_nodeset_from_last_point():
     assert len(lines) == 2
 
 
-def test_nodeset_leaves_out_the_source_nets():
-    # tref and tsrc sit behind ideal sources: no node set there (KLU refuses one)
-    lines = o.last_point_nodeset(read_case("settle_source_nets_ascii_raw.txt")).splitlines()
-    assert lines == [".nodeset v(vb)=1.03216"]
-
-
 def test_nodeset_truncated_raw_fails():
     with pytest.raises(o.BenchError):
         o.last_point_nodeset(read_case("settle_truncated_ascii_raw.txt"))

@@ -210,3 +210,15 @@ def test_run_mode_commands_and_folders(tmp_path, monkeypatch):
         assert c[c.index("--corner") + 1] == "typ"
     text = open(doc).read()
     assert "| 84.900 C | 104.880 C |" in text      # sample 1: 85.0 - 0.3 / 3.0, 105.0 - 0.3 / 2.5
+
+
+def test_core_source_follows_the_configuration(tmp_path):
+    # the report names the extracted core only where the configuration gives bg_core a layout
+    drawn = tmp_path / "drawn.toml"
+    drawn.write_text('[library]\ncells = ["bg_core"]\n\n[[cell]]\nname = "bg_core"\nlayout = "build/gds/bg_core.gds"\n')
+    plain = tmp_path / "plain.toml"
+    plain.write_text('[library]\ncells = ["bg_core"]\nschematic = "cells/{cell}.spice"\n')
+    assert "extracted layout" in t.core_source(str(drawn))
+    assert t.core_source(str(plain)).startswith("Schematic")
+    with pytest.raises(FileNotFoundError):
+        t.core_source(str(tmp_path / "missing.toml"))

@@ -37,9 +37,15 @@ xld_cmp  out  cmp vdd vddl vss ls_dn
 xld_vld  vldh vld vdd vddl vss ls_dn
 
 * ---- Estimated wire loads (schematic only; dropped once the blocks are drawn) ----
-* bg_core is drawn: its nets (c1 c2 vb e tt t85 t105) carry the capacitance of its extracted
-* layout, and the wires between the blocks are not drawn yet. The comparator's control and clock nets run
+* Core nets are short and local: 2 fF. The comparator's control and clock nets run
 * from the level-shifter row to the comparator: about 100 um of Metal2 at ~0.1 fF/um, 10 fF.
+cw_c1   c1   vss 2f
+cw_c2   c2   vss 2f
+cw_vb   vb   vss 5f
+cw_e    e    vss 2f
+cw_tt   tt   vss 2f
+cw_t85  t85  vss 3f
+cw_t105 t105 vss 3f
 cw_inp  inp  vss 3f
 cw_inn  inn  vss 3f
 cw_ibc  ib_cmp  vss 5f

@@ -17,8 +17,9 @@ drawn, design notes 73 and 74); each says which bench and corner made it.
   18 x Nx = 4 each (collector-base leakage is 2.4 pA an emitter: Q1's 8 and Q2's 64), and
   M5a (M5's size, gate at vdd) with its source on ra and drain on rb. selft = 0 everywhere:
   the self-heating node stalls at zero current and in the cold, and tens of nW heat a device
-  by well under 1 mK. Drawn (layout/bg_core.py): see the README's layout section; the
-  benches simulate its extracted netlist.
+  by well under 1 mK. Drawn (layout/bg_core.py): see the README's layout section;
+  signoff/bg_core.toml simulates its extracted netlist, the other benches still the
+  schematic (design note 74).
 - **bg_loop.** M3/M4/M6 sg13_hv_pmos 4/40 um (W/L = 0.1: VSG 0.74 to 0.79 V at typical over
   0..125 C); M5 0.67/40 um with the PTAT sink M7 (0.67/40, 5 nA) -> M8/M9 (NMOS 1/20 um) on
   vb, so v(c2) sits within 8 mV of v(c1); Miller capacitor about 1.35 pF (cap_cmim
