@@ -21,7 +21,7 @@ kickback never reaches the bandgap.
   | bg_loop: M3/M4 mirror,   |  c1   |           | t85 |         | inp |                |
   | M5 CS stage, VB sink, M6 |<----->|  bg_core  |---->| tapmux  |---->|  comparator    |
   | ib_cmp, ib_trim  ------------+   | Q1 8x1,   |t105 | T85/T105|     |  StrongARM,    |  out, vld  +--------+
-  +------------+-------------+   |   | Q2 8x8,   |---->| cal gate| inn |  trim 1..16 +  |---------->| ls_dn  |--> cmp, vld
+  +------------+-------------+   |   | Q2 16x4,  |---->| cal gate| inn |  trim 1..16 +  |---------->| ls_dn  |--> cmp, vld
                | vb = VREF       |   | RD RP RT, |  vb | iso R,  |---->|  half unit,    |           +--------+      |
   +------------+----+ +-------+  |   | replicas, |---->| trk/hold|     |  SR latch      |                           v
   | leakcomp (NMOS, | |startup|  |   | balance   |     +---------+     +----------------+   +--------+    +--------------+
@@ -35,54 +35,63 @@ kickback never reaches the bandgap.
 
 Every figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-25 (8
-cores, commit ebfa970); its `signoff run` prints every row (table in
-build/signoff/witness_therm/spec/table.md). No layout is drawn and no model is built yet,
-so every figure is from the schematic. Unmet and unmeasured rows stand in
-`signoff/pending`, which CI prints. Three figures are typ / slow / fast.
+cores, commit 6bfbd33); its `signoff run` prints every row (tables in
+build/signoff/NAME/spec/table.md). bg_core is drawn (see Layout): its own configuration
+judges its DRC, LVS and a row on its extracted netlist; every other figure of the CI run is
+from the schematic, which holds the layout's devices and string units (the benches on the
+extracted core are open: design note 74, pending extracted-benches). No model is built yet.
+Unmet and unmeasured rows stand in `signoff/pending`, which CI prints. Three figures are
+typ / slow / fast.
 
 | row (limit) | figure | run | source |
 |---|---|---|---|
-| function_typ, trip error at typical (<= 6 C) | 0.578 C (trip at 84.51 C for 85 C, 104.42 C for 105 C; 0.2 C brackets) | trip, typ, CI run | schematic, whole circuit with the controller's RTL |
-| trip_85, trip_105 (<= 6 C, every corner) | 0.492 / 0.742 / 0.198 C and 0.578 / 0.751 / 0.211 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.013 mV across a run's three decisions (limit 0.3 mV) | trip, CI run | schematic, whole circuit |
-| vref_tc (<= 12 mV) | 0.356 / 0.197 / 0.650 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | schematic |
-| vref_tc_typ, stretch (<= 5 mV) | 0.356 mV | tempco, typ, CI run | schematic |
-| ptat_linearity (<= 15%) | 1.89 / 1.94 / 1.93 % | tempco, CI run | schematic |
-| vce_max (<= 1.3 V) | 0.950 / 0.715 / 1.178 V | tempco, CI run | schematic |
-| vbc_forward (<= 0.3 V) | -0.384 / -0.146 / -0.612 V (reverse biased) | tempco, CI run | schematic |
-| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.346 / 0.204 / 0.659 mV and 1.92 / 1.96 / 1.90 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
-| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.159 / 0.183 nA; taken by leakcomp, the NMOS replica mirror, 0.179 / 0.169 / 0.193 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | schematic |
-| loop_pm (>= 45 deg) | 84.3 / 81.6 / 74.3 (typ at 0 / 27 / 125 C), 91.0 / 88.4 / 81.8 (slow), 75.2 / 72.5 / 64.6 deg (fast): all nine points | stability, CI run | schematic |
-| vref_settle (<= 500 us) | 296 / 404 / 174 us, against the run's final value 1.0230 / 1.0247 / 1.0255 V (drift in the last cycle -0.20 / -0.24 / +0.01 mV); overshoot at power-up 36 / 24 / 25 % (open: pending startup-overshoot) | startup, CI run | schematic, whole circuit |
+| bg_core DRC, LVS | zero errors in the kit's deck; LVS: 89 HBTs, M5a and the string's five resistors (104 units merged in series) and 11 ports match; the planted layout fault (a Q1 wired as a Q2) caught by LVS | bg_core.toml, CI run | extracted layout |
+| core_vref_tc, own row (<= 12 mV) | 0.92 / 1.28 / 1.89 mV (VREF over 0 to 125 C; the loop, leakage compensation and start-up as schematics) | core_tempco (bg_core.toml), CI run | extracted core |
+| function_typ, trip error at typical (<= 6 C) | 0.922 C (trip at 85.607 C for 85 C, 104.078 C for 105 C; 0.2 C brackets) | trip, typ, CI run | schematic, whole circuit with the controller's RTL |
+| trip_85, trip_105 (<= 6 C, every corner) | trips 85.607 / 86.887 / 85.877 C and 104.078 / 105.441 / 104.419 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.013 mV across a run's three decisions (limit 0.3 mV) | trip, CI run | schematic, whole circuit |
+| the same trips on the extracted core | 85.578 / 86.863 / 85.837 C and 104.044 / 105.414 / 104.373 C | trip, the CI run of 8593484 (stopped by hand after 66 minutes; design note 74) | extracted core, whole circuit |
+| vref_tc (<= 12 mV) | 0.917 / 1.274 / 1.877 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | schematic |
+| vref_tc_typ, stretch (<= 5 mV) | 0.917 mV | tempco, typ, CI run | schematic |
+| ptat_linearity (<= 15%) | 1.92 / 1.87 / 1.92 % | tempco, CI run | schematic |
+| vce_max (<= 1.3 V) | 0.947 / 0.712 / 1.176 V | tempco, CI run | schematic |
+| vbc_forward (<= 0.3 V) | -0.381 / -0.144 / -0.609 V (reverse biased) | tempco, CI run | schematic |
+| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.925 / 1.285 / 1.890 mV and 1.91 / 1.89 / 1.92 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
+| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.158 / 0.183 nA; taken by leakcomp, the NMOS replica mirror, 0.179 / 0.169 / 0.193 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | schematic |
+| loop_pm (>= 45 deg) | 84.1 / 81.5 / 74.6 (typ at 0 / 27 / 125 C), 90.8 / 88.2 / 82.1 (slow), 75.1 / 72.5 / 64.9 deg (fast): all nine points | stability, CI run | schematic |
+| vref_settle (<= 500 us) | 297 / 405 / 174 us, against the run's final value 1.0257 / 1.0269 / 1.0292 V (drift in the last cycle -0.19 / -0.23 / +0.01 mV); overshoot at power-up 36 / 24 / 25 % (open: pending startup-overshoot) | startup, CI run | schematic, whole circuit |
 | cal_done (<= 2000 us) | 1500 us at every corner | startup, CI run | schematic, whole circuit |
-| sel_change_vref, own row (<= 1%) | VREF within 0.079 / 0.055 / 0.127 % of its final value after a SEL change | startup, CI run | schematic, whole circuit |
-| held_start_settle, own row (<= 500 us) | 311.8 / 332 / 172 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it at all three corners | held_start (witness_therm_cases), CI run | schematic, core blocks |
-| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.044 / 0.057 / 0.129 mV; mean shift 0.0010 / 0.0065 / 0.0004 mV; inp - inn at the decisions within 0.0044 / 0.034 / 0.0046 mV of idle (was 10 mV of ripple, review L2) | kick (witness_therm_cases), CI run | schematic |
-| comp_offset (<= 1.5 mV, 10 samples) | 0.313 / 0.688 / 0.813 mV, worst of 10 mismatch samples (bracketed to 1/8 mV) | offset, CI run | schematic |
-| comp_offset_raw (printed) | 1.06 to 5.56 mV over the 30 samples of the three corners | offset, CI run | schematic |
+| sel_change_vref, own row (<= 1%) | VREF within 0.073 / 0.050 / 0.117 % of its final value after a SEL change | startup, CI run | schematic, whole circuit |
+| held_start_settle, own row (<= 500 us) | 309.2 / 335.0 / 172.2 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it (faults 1 of 1) | held_start (witness_therm_cases), CI run | schematic, core blocks |
+| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.044 / 0.057 / 0.127 mV; mean shift 0.0011 / 0.0067 / 0.0003 mV; inp - inn at the decisions within 0.0041 / 0.033 / 0.0047 mV of idle (was 10 mV of ripple, review L2); largest step 0.25 us (design note 75) | kick (witness_therm_cases), CI run | schematic |
+| comp_offset (<= 1.5 mV, 10 samples) | 0.5625 / 0.6875 / 0.6875 mV, worst of 10 mismatch samples (bracketed to 1/8 mV); 1.0625 mV worst of 50 samples at typ on the extracted core (make trip-mismatch) | offset, CI run | schematic |
+| comp_offset_raw (printed) | 0.31 to 6.94 mV over the 30 samples of the three corners | offset, CI run | schematic |
 | half_unit_residue, own row (<= 1.5 mV) | 0.563 / - / 0.563 mV for a planted +4.95-step offset | half_case (witness_therm_cases), CI run | schematic |
-| comp_noise (printed) | 197.1 / 187.6 / 227.5 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise (85.8 / 94.1 / 76.6 uV) and the hold capacitors' sampled noise (177.4 / 162.3 / 214.2 uV) added in power | comp_noise, CI run | schematic |
-| idd_analog (<= 0.6 uA) | 0.1190 uA (typ, 27 C) | supply, typ, CI run | schematic, whole circuit with the controller's RTL |
+| comp_noise (printed) | 197.1 / 187.6 / 227.4 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise and the hold capacitors' sampled noise added in power | comp_noise, CI run | schematic |
+| idd_analog (<= 0.6 uA) | 0.1192 uA (typ, 27 C) | supply, typ, CI run | schematic, whole circuit with the controller's RTL |
 | idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change; not run in CI, whose bench prints the level shifters' share alone (1.29 nA) because the cells' deck still stops at some clock edges (pending, design note 44) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
-| untrimmed trip over mismatch (plan's budget 3 C sigma) | 3.20 / 3.10 C sigma (85 / 105 C settings), worst samples 7.34 and 7.10 C from the setting, over 50 samples (pending: trip-spread); the taps' crossing alone 3.17 / 3.07 C; the 10-sample rows trip_spread_85 / _105 of the CI run print the crossings' sigma, 2.37 / 2.30 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread, CI run | schematic |
+| untrimmed trip over mismatch (plan's budget 3 C sigma) | 2.62 / 2.51 C sigma (85 / 105 C settings) over 50 samples, worst samples 6.61 and 7.82 C below the setting; the taps' crossing alone 2.60 / 2.48 C (the schematic with Q2 as 8 x Nx=8: 3.20 / 3.10 C); the 10-sample rows trip_spread_85 / _105 print the crossings' sigma, 2.21 / 2.08 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25, extracted core; trip_spread, CI run, schematic | as named |
 | model rows, logic_bench, flow rows | not built yet (pending) | - | - |
 
 At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-25, schematic,
-the CI run's circuit): every bench met its rows at fast, 125 C and 2.0 V; at res bcs with hbt
-wcs the trip misses (91.08 and 111.73 C, errors 6.08 and 6.73 C; design review R8), at res
-wcs with hbt bcs it holds just within (5.35 and 5.98 C). The miss is pending.
+the circuit of the CI run of ebfa970, before the core's HBTs became units; not rerun since):
+every bench met its rows at fast, 125 C and 2.0 V; at res bcs with hbt wcs the trip misses
+(91.08 and 111.73 C, errors 6.08 and 6.73 C; design review R8), at res wcs with hbt bcs it
+holds just within (5.35 and 5.98 C). The miss is pending.
 
-CI's wall time in that run was 18.2 minutes on 8 cores, and the CPU time of all that ran
-131.5 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
-of 30 minutes and the 180 CPU-minutes a 2-core machine allows. Where the time goes and what
-was cut: design note 71.
+CI's wall time in the CI run was 24.5 minutes on 8 cores, and the CPU time of all that ran
+178.5 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
+of 30 minutes and the 180 CPU-minutes a 2-core machine allows, with little to spare (the run
+of ebfa970, before the core was drawn: 18.2 and 131.5). Where the time goes: design notes
+71 and 74.
 
 ## Layout
 
 bg_core, the Brokaw core with its balance devices and leakage replicas, is drawn
 (`make layout`: layout/bg_core.py places the kit's KLayout PCells and wires them; the GDS goes
 to build/, the picture below is drawn by layout/bg_core_png.py). 204.4 x 155.9 um, 31,880 um^2
-(signoff's bg_core.area_um2), 1,445 fF of extracted wiring.
+(signoff's bg_core.area_um2, CI run), 1,445 fF of extracted wiring. The picture is the
+layout itself, drawn from the GDS.
 
 ![bg_core layout](docs/figures/bg_core_layout.png)
 
@@ -97,11 +106,15 @@ to build/, the picture below is drawn by layout/bg_core_png.py). 204.4 x 155.9 u
   RT3 (1); dummies at the ends.
 - Between them the spines (Metal2, one a net, the ports labelled on them); a p+ guard ring
   round the whole, on vss.
-- signoff/bg_core.toml (kind analog): the kit's DRC with zero errors, LVS (89 HBTs, M5a and the
-  string's five resistors after series merging; 11 ports), the extracted netlist, one row on
-  the core alone (VREF over 0 to 125 C: 0.92 / 1.28 / 1.89 mV at typ / slow / fast, limit
-  12; `signoff run signoff/bg_core.toml`, 2026-12-25), and a planted layout fault (tests/faults/q1_on_q2_nets.patch: a Q1 wired as a Q2) that
-  LVS catches. Every bench of signoff/witness_therm.toml simulates this extracted netlist.
+- signoff/bg_core.toml (kind analog): the kit's DRC with zero errors, LVS (89 HBTs, M5a and
+  the string's five resistors after series merging; 11 ports), the extracted netlist, one row
+  on the core alone (VREF over 0 to 125 C: 0.92 / 1.28 / 1.89 mV at typ / slow / fast, limit
+  12; CI run), and a planted layout fault (tests/faults/q1_on_q2_nets.patch: a Q1 wired as a
+  Q2) that LVS catches. The benches of signoff/witness_therm.toml still simulate bg_core's
+  schematic (same devices and string units): with the extracted core in every bench the kick
+  bench stopped at slow and the start-up at fast did not end within CI's budget (design note
+  74; pending: extracted-benches). The extracted core's figures outside CI are in design note
+  74 and docs/trip-mismatch.md.
 
 ## Set-up on a fresh machine
 

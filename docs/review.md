@@ -16,18 +16,18 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | R6 | the trim budget | PTAT step, half-unit switched in after the search (calb), recalibration every 2^14 cycles | offset at typ, slow, fast over 10 mismatch samples; model run calibrated at 0 C and decided at 105 C | offset (CI run of 2026-12-25 (ebfa970)): worst 0.313 / 0.688 / 0.813 mV after trim over 10 samples (typ / slow / fast), met; the step from the raw offset, the residual and the code (step_trim_mv); the direct step is measured in the planted case only since note 71 (it was 0.90-1.30 / 0.80-1.20 / 1.28-1.66 mV over the samples, outside the 0.9-1.35 mV window at slow and fast: note 25). The model run is not built yet (pending) |
 | R7 | VCE worst at the cold end of the fast corner | M3/M4 sized for VSG 0.65-1.05 V | tempco (vce_max_v, vbc_fwd_v) at every corner | vce_max 0.950 / 0.715 / 1.179 V, vbc_fwd -0.384 / -0.146 / -0.612 V: met at every corner |
 | R8 | resistor and HBT corners add at their crossing | nominal trip centred | trip at res bcs/hbt wcs and res wcs/hbt bcs | not run yet (pending: crossings) |
-| R9 | no tail current, no decision | vld (XOR ahead of the latch) through ls_dn; FLAG and READY low until a calibration with every decision valid | a planted fault with the start-up disabled; trip fails a run whose READY never rises | the trip bench fails any run whose READY never rises or whose decisions after READY change back and forth (tests/test_trip_search.py; note 63). The planted start-up fault (witness_therm_cases, fault startup_pull_gate_off: MS5's gate drawn on vss) fails the row held_start_settle: the held-start bench releases the core from its zero-current state with the supply up (note 69); CI run of 2026-12-25 (ebfa970): faults 1 of 1 caught; the real circuit 311.8 / 332 / 172 us (row: at most 500), the faulted one stays off at typ and slow and starts by leakage after 1.4 ms at fast (1000 us, the run's length, at all three corners; note 69's runs) |
-| R10 | the trip bisection overruns CI | DC prediction, then full runs in parallel to a 0.2 C bracket | CI wall time printed by .ci/run | CI run of 2026-12-25 (ebfa970): every corner's trip bracketed to 0.2 C in one round of two whole-circuit runs a setting, placed from a two-point DC prediction (notes 62, 71); CI took 18.2 minutes of wall time and 131.5 CPU-minutes, printed by .ci/run. make trip-full is not written yet (pending: trip-full) |
+| R9 | no tail current, no decision | vld (XOR ahead of the latch) through ls_dn; FLAG and READY low until a calibration with every decision valid | a planted fault with the start-up disabled; trip fails a run whose READY never rises | the trip bench fails any run whose READY never rises or whose decisions after READY change back and forth (tests/test_trip_search.py; note 63). The planted start-up fault (witness_therm_cases, fault startup_pull_gate_off: MS5's gate drawn on vss) fails the row held_start_settle: the held-start bench releases the core from its zero-current state with the supply up (note 69); CI run of 2026-12-25 (ebfa970): faults 1 of 1 caught; the real circuit 311.8 / 332 / 172 us (row: at most 500), the faulted one stays off at typ and slow and starts by leakage after 1.4 ms at fast (1000 us, the run's length, at all three corners; note 69's runs); CI run of 6bfbd33: caught again, the real circuit 309.2 / 335.0 / 172.2 us |
+| R10 | the trip bisection overruns CI | DC prediction, then full runs in parallel to a 0.2 C bracket | CI wall time printed by .ci/run | CI run of 2026-12-25 (ebfa970): every corner's trip bracketed to 0.2 C in one round of two whole-circuit runs a setting, placed from a two-point DC prediction (notes 62, 71); CI took 18.2 minutes of wall time and 131.5 CPU-minutes, printed by .ci/run; the CI run of 6bfbd33 the same in one round (24.5 minutes, 178.5 CPU-minutes in all). make trip-full is not written yet (pending: trip-full) |
 | R11 | taps connected during calibration | one-hot en85, en105, both off during cal | startup bench (the controller's cal state), RTL bench | RTL bench: en85 and en105 one-hot and both 0 while cal = 1, checked every cycle; met |
 | R12 | plan numbers off | corrected in the plan | - | no run (numbers only) |
-| R13 | leakage of the start-up and the tap gates at 105-125 C | small gates, budgeted | trip at fast | trip at fast (CI run of 2026-12-25 (ebfa970)): trips at 84.80 and 104.79 C, errors 0.20 and 0.21 C, met |
+| R13 | leakage of the start-up and the tap gates at 105-125 C | small gates, budgeted | trip at fast | trip at fast (CI run of 2026-12-25 (ebfa970)): trips at 84.80 and 104.79 C, errors 0.20 and 0.21 C, met; CI run of 6bfbd33 (the core's HBTs as Nx=4 units, the string in whole units): 85.877 and 104.419 C, errors 0.88 and 0.58 C, met; on the extracted core 85.837 and 104.373 C (note 74) |
 | case 1 | fixed half unit cannot halve the residue | half unit off during the search (calb) | offset bench with a planted +4.95-step offset (configuration witness_therm_cases) | 0.449 mV at typ, 0.645 mV at fast (about 0.45 step); the row half_unit_residue (at most 1.5 mV) runs in CI |
 | case 2 | SEL change during recalibration brings back the old FLAG | SEL change discards FLAG; low until the first decision on the new tap | sel_case (configuration witness_therm_cases), RTL bench | stale_flags = 0, ready_again = 1; the RTL bench passes its SEL cases |
 | L1 | connecting the tap dumps the inp hold capacitor into the string | hold capacitance on the tap side (1 pF on each tap since note 72, 2 pF before; 2 pF on vi behind the isolation resistor), 0.25 pF on inp and inn (tapmux; note 66) | startup at three corners (vref_settle_us against the run's final value; sel_vref_dev_pct after a SEL change at 1.65 ms, row sel_change_vref) | CI run of 2026-12-25 (ebfa970): vref_settle 296 / 404 / 174 us (typ / slow / fast), met; after the SEL change VREF within 0.079 / 0.055 / 0.127 %. The tap capacitors went from 2 to 1 pF (note 72): with 2 pF the held start (R9) sat at 499.2 us of 500 at slow while the taps charged from M6; the ramp start was 194 / 289 / 121 us then |
-| L2 | the comparator's kickback reaches the core through its inputs | track switches hold both inputs from before the comparator evaluates until after it has reset; a clock-phase cell (clkgen) makes ce and trk from clk_cmp; in calibration both inputs track VREF through the same resistor (note 64) | kick (configuration witness_therm_cases): VREF clocked against idle, rows kick_ripple, kick_shift (at most 0.5 mV), kick_input printed | CI run of 2026-12-25 (ebfa970): ripple 0.044 / 0.057 / 0.129 mV and shift 0.0010 / 0.0065 / 0.0004 mV (typ / slow / fast), met; inp - inn at the decisions within 0.0044 / 0.034 / 0.0046 mV of the idle circuit's. Was 10 mV of ripple |
+| L2 | the comparator's kickback reaches the core through its inputs | track switches hold both inputs from before the comparator evaluates until after it has reset; a clock-phase cell (clkgen) makes ce and trk from clk_cmp; in calibration both inputs track VREF through the same resistor (note 64) | kick (configuration witness_therm_cases): VREF clocked against idle, rows kick_ripple, kick_shift (at most 0.5 mV), kick_input printed | CI run of 2026-12-25 (ebfa970): ripple 0.044 / 0.057 / 0.129 mV and shift 0.0010 / 0.0065 / 0.0004 mV (typ / slow / fast), met; inp - inn at the decisions within 0.0044 / 0.034 / 0.0046 mV of the idle circuit's. Was 10 mV of ripple. CI run of 6bfbd33 (the core's HBTs as Nx=4 units; largest step 0.25 us, note 75): ripple 0.044 / 0.057 / 0.127 mV, shift 0.0011 / 0.0067 / 0.0003 mV, met |
 | L3 | the start-up band is centred on another state's VREF | band centred on the run's final value (mean of its last two cycles); a run whose last two cycles differ by over 0.1% fails (note 67) | startup at three corners (vref_final_v, vref_drift_mv) | CI run of 2026-12-25 (ebfa970): final 1.0230 / 1.0247 / 1.0255 V, drift -0.20 / -0.24 / +0.01 mV in the last cycle |
 | L4 | the core's DC operating point fails at slow and fast | a DC walk: a start-up transient at 0 C seeds Newton, then `.dc temp 0 125 1` continues point to point, each point checked (KCL across the isolation resistor, tt above e, no jump, against settled transients) (note 10) | tempco and tempco_nocomp on the 1 C grid, stability at nine points, comp_noise | CI run of 2026-12-25 (ebfa970): tempco vref_var 0.356 / 0.197 / 0.650 mV, ptat_dev 1.89 / 1.94 / 1.93 %; stability 64.6 to 91.0 deg at all nine points (the Miller resistor 13 MOhm, note 12), and at the crossings; comp_noise at the decision bias, walked there and checked (notes 15, 18): 197.1 / 187.6 / 227.5 uV, the slow corner's old 2599 uV was ngspice's transient fallback (note 13) |
 | L5 | leakcomp is not the PMOS replica mirror; its figure was gmin's | gmin 1e-15 S in the core's benches (note 11); PMOS versions without a bias of their own tried and shown not to copy (note 14); the amplified PMOS replica mirror built (an amplifier holds rb at VB on the common gate of the copies, the replica collectors on a leakage-fed PMOS diode near c1: note 68) and kept out of the IP: its DC state in the cold is set by fA and the DC walks failed for 3 to 6 of 10 mismatch samples in every seeding route tried; the NMOS mirror stands (pending: leakcomp-pmos) | tempco and tempco_nocomp at three corners (ileak_vb_125_na, ileak_comp_125_na), stability with the rb loop, trip_spread over 10 mismatch samples | the amplified PMOS mirror (signoff sim, 2026-12-25): 0.174 / 0.161 / 0.184 nA against 0.174 / 0.159 / 0.183 nA of leakage at 125 C (100.3 / 101.1 / 100.4 %), replica reverse bias 0.48 / 0.22 / 0.72 V against the real 0.44 / 0.21 / 0.65 V, rb loop 73.2 to 87.0 deg; but trip_spread printed 7 of 10 samples in the CI run of 2026-12-25 at c92181b. The NMOS mirror kept: 0.179 / 0.169 / 0.193 nA (103 to 106 %) |
 | L6 | the trip bench decides while the input still drifts | v(inp) - v(inn) read before each decision; a run fails if it moves by more than 0.3 mV or its decisions disagree (note 67) | trip at three corners (move85_mv, move105_mv) | CI run of 2026-12-25 (ebfa970): trips 84.51 / 104.42 C (typ), 85.74 / 105.75 C (slow), 84.80 / 104.79 C (fast), all met; the input moved at most 0.013 mV across a run's decisions; the same trips since the controller clocks the comparator in the decision cycles only (note 71) |
-| L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71 |
+| L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71. CI run of 2026-12-25 (6bfbd33, bg_core drawn and its own configuration added, the core's HBTs as Nx=4 units, the kick bench's largest step 0.25 us): 24.5 min and 178.5 CPU-min, within 30 and 180 with little to spare; with the extracted core in every bench CI would not hold it (note 74) |
 | L8 | the 1.2 V current has no figure | the controller's kit cells in their own deck (trapezoidal, its own tolerances), replaying the cmp and vld of a whole-circuit run, plus the level shifters' low side from that run (note 44) | supply at typical (ivddl_na, ivddl_cells_na, ivddl_ls_na) | session run (make supply-logic, 2026-12-25, before the comparator's last change): 79.9 nA (cells 75.6, level shifters 4.3) against 50: unmet, pending (the clock input stage and buffer of the controller); the CI run prints the level shifters' share alone, 1.29 nA |
