@@ -68,3 +68,10 @@ instances' emitter-area draws, not 8. Worst samples 6.61 and 7.82 C below the se
 dVPTAT/dT by up to 20.7 %: the HBTs' mismatch leaves leakage uncancelled near 125 C, as design
 note 16 found on the schematic; the specification's rows on these two figures are not
 mismatch rows.
+
+**Retried after design note 75.** The kick bench at slow on the extracted core with its
+largest step at 0.25 us (a scratch copy of 6bfbd33 whose witness_therm_cases.toml gives bg_core
+its layout; `signoff sim ... kick --corner slow`, Sparse, 2026-12-25) ran to its end: ripple
+0.0586 mV, shift 0.0077 mV, met; it took about 20 CPU-minutes (the schematic's, 2 to 3). What
+still keeps the extracted core out of the models configuration is the cost: Sparse is too slow
+for CI's 180 CPU-minutes, and KLU stalls at fast once the comparator clocks.
