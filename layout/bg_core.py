@@ -315,13 +315,13 @@ for row, blist in (("T", ROW_T), ("B", ROW_B)):
         blocks[name] = {"row": row, "L": (first, side),
                         "R": (first + count - 1, side if count % 2 == 0 else other)}
         for k in range(count):
-            place(pcell("rhigh", w="0.5u", l="61u"), slot_x(first + k), row_y[row])
+            place(pcell("rhigh", w="0.5u", l=f"{UNIT_L:g}u"), slot_x(first + k), row_y[row])
         for k in range(count - 1):          # straps, alternating ends
             strap_side = other if k % 2 == 0 else side
             y = pad_y(row, strap_side)
             box(M1, slot_x(first + k) + 0.02, y - 0.13, slot_x(first + k + 1) + 0.48, y + 0.13)
     for s in DUMMIES[row]:
-        place(pcell("rhigh", w="0.5u", l="61u"), slot_x(s), row_y[row])
+        place(pcell("rhigh", w="0.5u", l=f"{UNIT_L:g}u"), slot_x(s), row_y[row])
 
 
 def stub(row, slot, side, y_track):

@@ -42,6 +42,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 SETTINGS = (85, 105)
 TEMPCO_FIGS = ("v_tap85_zero_c", "v_tap105_zero_c", "v_tap85_slope_mv_c", "v_tap105_slope_mv_c")
@@ -171,9 +172,9 @@ def summarise(rows):
 def core_source(config=CONFIG):
     """Which bg_core the configuration simulates: its extracted layout where the configuration
     gives bg_core a `layout` ([[cell]]), else its schematic, as every other block."""
-    text = open(config).read()
-    drawn = re.search(r'\[\[cell\]\]\s*\nname\s*=\s*"bg_core"\s*\nlayout\s*=', text)
-    if drawn:
+    with open(config, "rb") as f:
+        cells = tomllib.load(f).get("cell", [])
+    if any(c.get("name") == "bg_core" and c.get("layout") for c in cells):
         return "bg_core from its extracted layout (layout/bg_core.py), the other blocks from their schematics"
     return "Schematic: every block, bg_core too"
 
