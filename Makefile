@@ -2,6 +2,8 @@
 #   make trip    the main job: the whole circuit at typical, trip temperatures printed
 #   make check   what CI runs: build from source, unit tests, signoff run on every configuration
 #   make layout  bg_core's layout from the kit's KLayout PCells (build/gds/bg_core.gds) and its PNG
+#   make reduced Magic's extraction of bg_core (signoff extract) and its reduced form
+#                (build/reduced/bg_core.spice), which the models configurations simulate
 #   make crossings  each block's shortest bench at the specification's crossings (not in CI),
 #                docs/crossings.md
 #   make supply-logic  the 1.2 V current with the controller as kit cells (not in CI)
@@ -12,16 +14,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 T0 := $(shell date +%s)
 timed = echo "[make] $(1): $$(( $$(date +%s) - $(T0) )) s"
 
-.PHONY: check build ctrl layout unit signoff pending trip crossings supply-logic trip-mismatch sim-% clean
+.PHONY: check build ctrl layout reduced unit signoff pending trip crossings supply-logic trip-mismatch sim-% clean
 
 check: build unit pending signoff
 
-build: ctrl layout
+build: ctrl layout reduced
 
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/bg_core.py -rd out=build/gds/bg_core.gds
 	@$(call timed,layout drawn)
+
+# signoff extract runs Magic and the match, and writes build/extracted/bg_core.spice; the
+# reduction (layout/reduce_extraction.py) prints what it merged and moved.
+reduced: layout
+	signoff extract signoff/bg_core.toml bg_core
+	python3 layout/reduce_extraction.py build/extracted/bg_core.spice -o build/reduced/bg_core.spice \
+	  --schematic cells/bg_core.spice --carry selft
+	@$(call timed,extraction reduced)
 
 ctrl:
 	bash scripts/build_ctrl.sh

@@ -5,8 +5,9 @@
 *   trkb: its inverse
 * So the tap multiplexer's track switches are open before the comparator starts to
 * evaluate and close only after it has reset: each cycle's kickback charge (down while it
-* evaluates, back up as it resets) stays on the hold capacitors and never reaches the
-* bandgap's string or VREF (design note on the comparator's kickback).
+* evaluates, back up as it resets) stays on the hold capacitors; what reaches VREF through
+* the switches' own charge is a ripple of 0.04 to 0.13 mV peak to peak at the three corners
+* (rows kick_ripple and kick_shift, limit 0.5 mV; design note on the comparator's kickback).
 *   d   = clk delayed by Td (two long-channel inverters: the first one's weak drive into
 *         the second one's large gate is the delay; no bias current, no capacitor)
 *   ce  = clk AND d,  trk = NOR(clk, d)

@@ -50,7 +50,10 @@ Xr4 xn clk vdd vdd sg13_hv_pmos w=0.5u l=0.4u ng=1
 *** The sink drains sit on p and q, whose fall during integration couples through their
 *** gate-drain overlap onto this line; 1 pF of cap_cmim (26 x 26 um) holds it within a few
 *** mV (the same in calibration and in operation, so it acts as a small gain error of the
-*** step). It charges in about 0.25 ms from ib_trim at start-up.
+*** step). At start-up it charges from ib_trim alone, which is slow in the cold: the review
+*** of the drawn core (finding D3, ss, 2.0 V, 0 C) found one unit at 37%, 84% and 97.7% of
+*** its final 114 pA at the search's sign, bit 4 and bit 3 decisions (650, 750, 850 us),
+*** against 99.98% by 650 us at typical. Open: signoff/pending, trim-settling.
 Xdtrim ib_trim ib_trim vss vss sg13_hv_nmos w=1u l=8u ng=1 m=12
 Xctrim ib_trim vss cap_cmim w=26u l=26u
 

@@ -47,9 +47,11 @@ import tomllib
 SETTINGS = (85, 105)
 TEMPCO_FIGS = ("v_tap85_zero_c", "v_tap105_zero_c", "v_tap85_slope_mv_c", "v_tap105_slope_mv_c")
 OFFSET_FIG = "trimmed_signed_mv"
-CONFIG = "signoff/witness_therm.toml"
+# Magic's full extraction of bg_core, every unit its own instance and its own mismatch draw
+# (the models configurations simulate a reduced form whose parallel units share one draw)
+CONFIG = "signoff/trip_mismatch/witness_therm_trip_mismatch.toml"
 CORNER = "typ"
-BUDGET_SIGMA_C = 3.0     # the plan's budget for the untrimmed trip spread (1 sigma)
+BUDGET_SIGMA_C = 2.0     # the plan's budget for the untrimmed trip spread (1 sigma), so that 3 sigma fits in 6 C
 
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -170,13 +172,19 @@ def summarise(rows):
 
 
 def core_source(config=CONFIG):
-    """Which bg_core the configuration simulates: its extracted layout where the configuration
-    gives bg_core a `layout` ([[cell]]), else its schematic, as every other block."""
+    """Which bg_core the configuration simulates: Magic's full extraction of its layout where
+    the configuration gives bg_core a `layout` ([[cell]]) and no `extracted` netlist, the
+    project's own netlist where it names one, else its schematic, as every other block."""
     with open(config, "rb") as f:
         cells = tomllib.load(f).get("cell", [])
-    if any(c.get("name") == "bg_core" and c.get("layout") for c in cells):
-        return "bg_core from its extracted layout (layout/bg_core.py), the other blocks from their schematics"
-    return "Schematic: every block, bg_core too"
+    core = next((c for c in cells if c.get("name") == "bg_core" and c.get("layout")), None)
+    if core is None:
+        return "Schematic: every block, bg_core too"
+    if core.get("extracted"):
+        return (f"bg_core from the netlist {core['extracted']} (the project's reduced extraction, whose "
+                "parallel units share one mismatch draw), the other blocks from their schematics")
+    return ("bg_core from Magic's full extraction of its layout (layout/bg_core.py), every unit its "
+            "own instance and mismatch draw, the other blocks from their schematics")
 
 
 def report(rows, summ, runs, date):

@@ -205,7 +205,7 @@ def test_run_mode_commands_and_folders(tmp_path, monkeypatch):
                    "--doc", doc]) == 0
     assert [c[3] for c in calls] == ["tempco", "offset"]
     for c in calls:
-        assert c[:3] == ["signoff", "sim", "signoff/witness_therm.toml"]
+        assert c[:3] == ["signoff", "sim", "signoff/trip_mismatch/witness_therm_trip_mismatch.toml"]
         assert c[c.index("--samples") + 1] == "2" and c[c.index("-j") + 1] == "3"
         assert c[c.index("--corner") + 1] == "typ"
     text = open(doc).read()
@@ -213,12 +213,18 @@ def test_run_mode_commands_and_folders(tmp_path, monkeypatch):
 
 
 def test_core_source_follows_the_configuration(tmp_path):
-    # the report names the extracted core only where the configuration gives bg_core a layout
+    # the report names the extracted core only where the configuration gives bg_core a layout,
+    # and says which extraction
     drawn = tmp_path / "drawn.toml"
     drawn.write_text('[library]\ncells = ["bg_core"]\n\n[[cell]]\nname = "bg_core"\nlayout = "build/gds/bg_core.gds"\n')
     plain = tmp_path / "plain.toml"
     plain.write_text('[library]\ncells = ["bg_core"]\nschematic = "cells/{cell}.spice"\n')
-    assert "extracted layout" in t.core_source(str(drawn))
+    reduced = tmp_path / "reduced.toml"
+    reduced.write_text('[library]\ncells = ["bg_core"]\n\n[[cell]]\nname = "bg_core"\n'
+                       'layout = "build/gds/bg_core.gds"\nextracted = "build/reduced/bg_core.spice"\n')
+    assert "Magic's full extraction" in t.core_source(str(drawn))
+    assert "build/reduced/bg_core.spice" in t.core_source(str(reduced))
+    assert "share one mismatch draw" in t.core_source(str(reduced))
     assert t.core_source(str(plain)).startswith("Schematic")
     with pytest.raises(FileNotFoundError):
         t.core_source(str(tmp_path / "missing.toml"))

@@ -10,7 +10,8 @@ comparator with a signed 6-bit current-injection trim; level shifters join it to
 SystemVerilog controller that calibrates the comparator at power-up and drives FLAG and
 READY. The comparator's inputs hold on small capacitors while it evaluates (track switches
 in the tap mux, timed by the clock-phase cell clkgen from the comparator's clock), so its
-kickback never reaches the bandgap.
+kickback stays on them: what reaches VREF is a ripple of 0.04 to 0.13 mV peak to peak (rows
+kick_ripple and kick_shift, limit 0.5 mV).
 
 ## Block diagram
 
@@ -97,10 +98,13 @@ layout itself, drawn from the GDS.
 
 - Left, the HBTs in abutting rows, one orientation: Q1 (8 x Nx=1) and Q2 (16 x Nx=4) in four
   rows, each its own mirror image (Q2 Q1 Q2 Q2 Q1 Q2, Q1 Q2 Q2 Q2 Q2 Q1), so both centroids sit
-  at the array's centre; dummies at the rows' ends and in a row above and below; beside them
-  the collector-substrate balance devices (13 on c1 below, 16 on tt above) and the two replica
-  sets (18 each), every one a unit Nx=4 device like Q2's (design note 73); M5a at the bottom,
-  its well tied every 10 um.
+  at the array's centre; dummies at the rows' ends and in a row above and below. The
+  collector-substrate balance devices (13 on c1, 16 on tt) and the two replica sets (18
+  each), every one a unit Nx=4 device like Q2's (design note 73), sit in rows at the array's
+  ends, in the pair's orientation but not about its centroid: c1's balance about 29 um below
+  it and tt's about 31 um above, replica set A about 46 um below and set B about 53 um above
+  (the review of the drawn core, D5; open: pending copies-centroid); M5a at the bottom, its
+  well tied every 10 um.
 - Right, the resistor string as 104 equal rhigh units of 61 um in two rows: RD (10), RP (31),
   RT1 (54) and RT2 (8) in blocks placed mirror-wise about one centre column (RD in the middle),
   RT3 (1); dummies at the ends.
@@ -110,11 +114,16 @@ layout itself, drawn from the GDS.
   the string's five resistors after series merging; 11 ports), the extracted netlist, one row
   on the core alone (VREF over 0 to 125 C: 0.92 / 1.28 / 1.89 mV at typ / slow / fast, limit
   12; CI run), and a planted layout fault (tests/faults/q1_on_q2_nets.patch: a Q1 wired as a
-  Q2) that LVS catches. The benches of signoff/witness_therm.toml still simulate bg_core's
-  schematic (same devices and string units): with the extracted core in every bench the kick
-  bench stopped at slow and the start-up at fast did not end within CI's budget (design note
-  74; pending: extracted-benches). The extracted core's figures outside CI are in design note
-  74 and docs/trip-mismatch.md.
+  Q2) that LVS catches.
+- The benches of the models configurations simulate Magic's extraction of this layout in a
+  reduced form (layout/reduce_extraction.py, `make reduced`; design note 76): the 16 dummies
+  dropped, parallel units merged with m (Q1 8, Q2 16, the balance and replica sets), the 793
+  couplings under 1 fF grounded on both sides, the string's units merged into its segments
+  with their heads kept (rzspec summed), the schematic's selft = 0 on the HBTs: 12 devices
+  and 137 capacitors for Magic's 210 devices and 1,033 capacitors, each node's capacitance
+  kept. Magic's full extraction, every unit its own mismatch draw, stays in bg_core's own
+  configuration, in the rows that draw mismatch samples of the core and in the reduction's
+  check (signoff/witness_therm_full_core.toml).
 
 ## Set-up on a fresh machine
 
@@ -144,12 +153,12 @@ the controller as kit cells (its deck is not yet robust enough for CI, design no
 | path | what |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE with the kit's devices |
-| `layout/` | `bg_core.py`, the core's layout from the kit's KLayout PCells (`make layout`, build/gds/bg_core.gds), and `bg_core_png.py`, its picture |
+| `layout/` | `bg_core.py`, the core's layout from the kit's KLayout PCells (`make layout`, build/gds/bg_core.gds), `bg_core_png.py`, its picture, and `reduce_extraction.py`, which writes Magic's extraction of it in the reduced form that the benches simulate (`make reduced`, build/reduced/bg_core.spice; design note 76) |
 | `top/wt_analog.spice` | the blocks wired; `top/wt_ctrl_cosim.spice`: the controller's RTL in ngspice (d_cosim, Icarus) behind kit buffers |
 | `rtl/wt_ctrl.sv` | the controller |
 | `benches/` | ngspice decks and Icarus benches of the sign-off |
 | `scripts/` | command benches (trip search, offset search), post-processing, the controller's build (synthesis, conversion to SPICE) |
-| `signoff/` | the configuration, bg_core's own (kind analog: DRC, LVS, its extracted netlist), the locked limits' copy, the project's own case rows (kickback, planted offset, SEL change), the pending list; `signoff/crossings/` and `signoff/supply_logic/` hold the configurations of `make crossings` and `make supply-logic`, which CI does not run |
+| `signoff/` | the configuration (every bench on bg_core's reduced extraction), bg_core's own (kind analog: DRC, LVS, Magic's full extraction), the locked limits' copy, the project's own case rows (kickback, planted offset, SEL change, held start), the rows on the full extraction (`witness_therm_full_core.toml`: the reduction's check and the trip spread's mismatch samples), the pending list; `signoff/crossings/`, `signoff/supply_logic/` and `signoff/trip_mismatch/` hold the configurations of `make crossings`, `make supply-logic` and `make trip-mismatch`, which CI does not run |
 | `tests/` | unit tests of the measurement code and the RTL |
 | `docs/` | design notes, the review table, `docs/notes/` for design failures met and fixed |
 | `doc/design_review.rst` | cases of the second design review |

@@ -30,13 +30,20 @@ through two flip-flops on the falling edge. SEL passes a two-flop synchroniser.
 | 10 | 0 | selected on | low | inp moves to the tap (half-unit trim on through calb) |
 | 11 | 0 | on | low | inp settles |
 | 12 ... 2^14-1 | 0 | on | pulse | FLAG = cmp, READY = 1 (valid decisions only) |
+| 2^14 = 0 | 1 | off | low | periodic recalibration: READY and FLAG held |
 
 The plan's schedule (search from cycle 6, tap at 12, first trip decision at 14, READY at
 1.7 ms) is two cycles shorter here: the core is within 1% of VREF by 121 to 289 us at the
 three corners (start-up bench, session runs of 2026-12-25) and the inputs track VREF with a
-time constant of 38 us, so four settling cycles leave margin, and READY rises at 1.5 ms
-(start-up bench, every corner), which also shortens every whole-circuit run.
-| 2^14 = 0 | 1 | off | low | periodic recalibration: READY and FLAG held |
+time constant of 38 us, so four settling cycles leave margin for VREF and the inputs, and
+READY rises at 1.5 ms (start-up bench, every corner), which also shortens every
+whole-circuit run. That argument does not cover the trim's bias: ib_trim's gate line (1 pF)
+charges from ib_trim alone, and the review of the drawn core (finding D3, ss, 2.0 V, 0 C)
+found one trim unit at 37%, 84% and 97.7% of its final current at the sign, bit 4 and bit 3
+decisions (650, 750 and 850 us). A part whose raw offset lies between about 13.4 and 16
+steps would keep bit 4 wrongly and stay over-trimmed until the recalibration; no bench here
+seeds the search from the power-up ramp with such an offset, so none sees it. Open
+(signoff/pending: trim-settling).
 
 ## Safe states
 - FLAG and READY are 0 from reset until a calibration has finished with vld on every decision.

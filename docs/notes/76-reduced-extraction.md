@@ -1,0 +1,71 @@
+# 76: every bench on the extracted core: Magic's extraction reduced, and the heads it first dropped
+
+**Seen.** Magic's flat extraction of bg_core (`signoff extract signoff/bg_core.toml bg_core`,
+build/extracted/bg_core.spice) holds 101 HBTs, 108 rhigh units, 1,033 capacitors and 108
+floating nets (the units' bodies, each held by an Rfloat). On it the whole-circuit benches cost
+three to ten times the schematic's time (design note 74), so the models configurations kept
+the schematic (the review of the drawn core, finding D6).
+
+**Fix.** layout/reduce_extraction.py writes build/reduced/bg_core.spice (`make reduced`, part
+of `make build`), which both models configurations name in bg_core's `extracted` key:
+(d) the 16 dummies (every terminal on vss) dropped; (a) parallel units on the same nets with
+the same parameters merged into one instance with m: Q1 8, Q2 16, the balance sets 13 and 16,
+the replica sets 18 and 18 (the wires have no resistance in this extraction, so this is exact
+without mismatch); (b) the 793 couplings under 1 fF (105.7 fF) grounded on both sides; (c) the
+string's 103 series units merged into the four segments RD, RP, RT1 and RT2 (RT3 is one unit),
+the 99 inner nodes' capacitance (73.7 fF) split in halves to the segments' ends. Each node
+keeps its capacitance (1,744.3 fF summed over nodes, a coupling at both ends; of it 11.7 fF
+lands on the string's end at vss). 12 devices and 137 capacitors remain; signoff's match
+passes (netgen: circuits match uniquely).
+
+**Seen, the heads.** The first reduction merged each segment into one rhigh of the summed
+length, as the review proposed. Its own row (reduction bench: tempco's DC walk on the full and
+the reduced netlist, signoff/witness_therm_full_core.toml) read 0.0224 / 0.0179 / 0.0308 mV of
+VREF and 0.035 / 0.027 / 0.046 C of crossing at typ / slow / fast (limit 0.05 C; `signoff sim
+... reduction --corner C`, 2026-12-25): met, with 0.004 C to spare at fast.
+
+**Cause.** The kit's rhigh gives each unit a head resistance rzspec / w at each end (320 Ohm
+a unit at 27 C; in length, 0.099 um of body at typ, 0.132 at bcs, 0.079 at wcs, at any
+temperature: a DC point of one unit against ten, 2026-12-25). A segment of N units holds 2N
+heads and one merged resistor two: RD (10 units) loses 0.14% and RT1 (54) 0.16%, and the
+tap's ratio RT/RD moves by about 0.012%, most where rhigh's sheet resistance is lowest (bcs,
+the fast corner).
+
+**Fix.** The merged resistor gets rzspec = the sum of its units' (the kit's default, 80e-6,
+read from resistors_mod.lib): the heads share the body's tc1 and tc2 and rzspec has no corner,
+so ten units in series and one of 610 um with rzspec 800e-6 draw the same current within 1e-10
+at typ, bcs and wcs, 0 and 125 C (0.5 V across, ngspice DC). The reduction's rows then read
+0.0016 / 0.0021 / 0.0016 mV of VREF and 0.0001 / 0 / 0 C of crossing (typ / slow / fast, the
+same runs after the change; crossings printed to 0.001 C).
+
+**What stays inexact.** Copies made with m share one mismatch draw, so every run that draws
+mismatch samples of the core simulates Magic's full extraction: the trip_spread rows
+(signoff/witness_therm_full_core.toml, 10 samples at typ, 234 CPU-seconds) and `make
+trip-mismatch` (signoff/trip_mismatch/witness_therm_trip_mismatch.toml). The locked row
+comp_offset draws its 10 samples on the reduced core too; its figure is the comparator's
+residual, which the core's draw moves only through the common mode. With ngspice's default
+gmin (1e-12 S, the whole-circuit benches) one instance with m = 16 carries one device's gmin
+across its junctions where 16 instances carry 16: a leakage device at 125 C and 1 V read 3.796
+nA as m = 16 against 3.841 nA as 16 instances, the difference being the simulator's
+conductance, not the kit's model; the DC walks run at gmin 1e-15 S (design note 11).
+
+**Seen, self-heating.** `make crossings` on the reduced core (2026-12-25) failed one bench:
+stability at res wcs with hbt bcs, 125 C. Its 0 to 125 C walk converged, but the operating
+point at 125 C failed from all eleven seeds ('temperature limiting function received NaN' in
+the HBT model, then gmin and source stepping failed, and ngspice's fallback landed in the
+zero-current state, which the bench's checks refuse). **Cause.** Magic extracts geometry, so
+every HBT of the extraction carries the kit's default selft = 1, where cells/bg_core.spice
+sets selft = 0 on every npn13G2 (the self-heating network stalls at zero current and in the
+cold; at tens of nA the devices heat by well under 1 mK). **Fix.** Step (e) of the reduction
+carries the schematic's selft to the extraction's npn13G2 (`--schematic cells/bg_core.spice
+--carry selft`; instances that disagree stop it). The same stability run then gave 85.1 /
+82.6 / 76.6 deg at 0 / 27 / 125 C; the reduction's rows, which compare against Magic's full
+extraction with selft = 1, read 0.0027 mV and 0.0002 C at fast (self-heating moves the
+crossings by under 0.001 C). The full extraction in signoff/bg_core.toml, the trip_spread
+rows and `make trip-mismatch` keeps the kit's default: their DC walks converge.
+
+**Cost** (one bench at one corner, one core, `signoff sim`, 2026-12-25, before the heads fix,
+which changes no device count): trip at typ 533 CPU-seconds (the schematic: about 15 CPU-minutes
+a corner, design note 74), kick at slow 126 s (ripple 0.0594 mV), start-up at fast 172 s
+(VREF settled in 177.4 us), supply at typ 190 s (0.11888 uA); tempco at typ 8 s against 26 s on
+the full extraction.
