@@ -243,8 +243,12 @@ def merge_series(net, ground, resistor, log, heads=None):
     ports = set(net.ports) | {ground, "0"}
 
     def same_kind(d1, d2):
+        # equal but for the length, straight (a bent unit's length is not the sum's share) and
+        # on the same body node
         keep = lambda d: tuple(sorted((k, v) for k, v in d.params.items() if k != "l"))
-        return d1.model == d2.model == resistor and keep(d1) == keep(d2) and d1.nodes[2] == d2.nodes[2]
+        straight = all(value(d.params.get("b", "0")) == 0 for d in (d1, d2))
+        return (d1.model == d2.model == resistor and keep(d1) == keep(d2) and straight
+                and d1.nodes[2] == d2.nodes[2])
 
     inner = set()
     for n, items in touches.items():
@@ -257,7 +261,7 @@ def merge_series(net, ground, resistor, log, heads=None):
 
     seen, chains = set(), []
     for d in net.devices:
-        if d.model != resistor or id(d) in seen:
+        if d.model != resistor or id(d) in seen or d.nodes[0] == d.nodes[1]:
             continue
         # walk to one end of the chain, then along it to the other
         chain, node = [d], d.nodes[0]

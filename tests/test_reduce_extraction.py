@@ -207,3 +207,14 @@ def test_main_carry_needs_a_schematic_that_sets_it(tmp_path):
     plain = tmp_path / "plain.spice"
     plain.write_text(SCHEMATIC.replace(" selft=0", ""))
     assert r.main(common + ["--schematic", str(plain)]) != 0 and not out.exists()
+
+
+def test_bent_units_not_merged_in_series():
+    # the kit's rhigh adds a bend's length for b > 0: summing l would be wrong
+    net = reduced("X1 a n vss rhigh l=61u w=0.5u b=1\nX2 n b vss rhigh l=61u w=0.5u b=1")
+    assert len([d for d in net.devices if d.model == "rhigh"]) == 2
+
+
+def test_unit_shorted_on_itself_left_alone():
+    net = reduced(f"X1 a a {UNIT}\nX2 a n {UNIT}\nX3 n b {UNIT}")
+    assert sorted(tuple(d.nodes[:2]) for d in net.devices) == [("a", "a"), ("a", "b")]

@@ -61,7 +61,8 @@ tracks lie 0.8 um apart over the emitter strips (were 0.4 um); the spines stand 
 **Mismatch on the extracted core.** `make trip-mismatch` (50 samples, typ, docs/trip-mismatch.md,
 2026-12-25; tempco with Sparse, the offset bench with KLU and the node set above): the
 untrimmed trips spread with 2.62 / 2.51 C sigma at the 85 / 105 C settings (the schematic
-before the core was drawn: 3.20 / 3.10 C), within the plan's 3 C budget; Q2 now averages 16
+before the core was drawn: 3.20 / 3.10 C), within the plan's budget of the time, 3 C (it is 2 C
+sigma since the review of the drawn core, finding D1, and this spread misses it); Q2 now averages 16
 instances' emitter-area draws, not 8. Worst samples 6.61 and 7.82 C below the setting (sample
 7). Trimmed comparator offset over the same 50 samples: at most 1.0625 mV (row comp_offset,
 1.5 mV). Over those samples VREF varied from 0 to 125 C by up to 20.4 mV (sample 7) and
