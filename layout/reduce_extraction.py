@@ -2,7 +2,7 @@
 simulates at the schematic's cost, and write it into build/.
 
     python3 layout/reduce_extraction.py build/extracted/bg_core.spice -o build/reduced/bg_core.spice \
-        --schematic cells/bg_core.spice --carry selft
+        --separate npn13g2 --schematic cells/bg_core.spice --carry selft
 
 Input: the netlist that `signoff extract signoff/bg_core.toml bg_core` writes (one .subckt,
 device lines X..., capacitors C..., and Rfloat resistors that hold floating nets). Five steps,
@@ -11,11 +11,18 @@ each printed with what it merged, moved or set:
 (d) Devices whose every terminal is on the ground net (vss) are dropped: the dummies. They
     carry no current and hold no node of their own.
 (a) Parallel devices, equal in model, parameters and every terminal (in order), become one
-    instance with m = their count. Exact at a corner without mismatch: the extraction gives
-    wires no resistance, so parallel units on the same nets see the same voltages, and the
-    kit's subcircuits scale every current and charge by m. Not exact for mismatch: copies made
-    with m share ONE mismatch draw, where the drawn units each draw their own; mismatch runs
-    simulate Magic's full extraction (signoff/witness_therm_mismatch.toml, make trip-mismatch).
+    instance with m = their count, but those of a model named by --separate. Exact at a corner
+    without mismatch: the extraction gives wires no resistance, so parallel units on the same
+    nets see the same voltages, and the kit's subcircuits scale every current and charge by m.
+    Not exact for mismatch: copies made with m share ONE mismatch draw, where the drawn units
+    each draw their own, and the kit draws each npn13G2 instance's emitter area with 10% sigma
+    whatever its Nx. The models configurations draw mismatch samples of the whole circuit
+    (the locked row comp_offset: 10 samples at three corners), so bg_core's HBTs stay separate
+    instances there (--separate npn13g2): with Q1 as m = 8 and Q2 as m = 16 one sample at
+    fast (seed 8) settled with VREF at 0.887 V, where the same draw with the units separate
+    gave 1.018 V and Magic's full extraction 1.006 V (design note 76). The rows whose figure
+    is the core's own mismatch (trip_spread, make trip-mismatch) simulate Magic's full
+    extraction (signoff/witness_therm_full_core.toml, signoff/trip_mismatch/).
 (b) Couplings under the threshold (1 fF) are grounded on both sides: C between a and b becomes
     C from a to vss and C from b to vss, so each node keeps its whole capacitance; a coupling of
     exactly the threshold is kept. Parallel capacitors are then summed.
@@ -184,20 +191,26 @@ def drop_grounded(net, ground, log):
     net.devices = kept
 
 
-def merge_parallel(net, log):
+def merge_parallel(net, log, separate=()):
+    """Parallel devices, equal in model, parameters and terminals, become one with m; those
+    of a model in `separate` stay separate instances (each its own mismatch draw)."""
     groups = collections.OrderedDict()
     for d in net.devices:
         params = tuple(sorted((k, v) for k, v in d.params.items() if k != "m"))
-        groups.setdefault((d.model, tuple(d.nodes), params), []).append(d)
+        key = (d.model, tuple(d.nodes), params) if d.model not in separate else (d.model, id(d))
+        groups.setdefault(key, []).append(d)
     merged, notes = [], []
-    for (model, nodes, _), group in groups.items():
+    for key, group in groups.items():
+        model, nodes = key[0], key[1] if len(key) == 3 else ()
         first = group[0]
         if len(group) > 1:
             m = sum(d.m for d in group)
             first.params["m"] = fmt(m)
             notes.append(f"{len(group)} {model} on ({' '.join(nodes)}) -> {first.name} m={fmt(m)}")
         merged.append(first)
+    kept = collections.Counter(d.model for d in net.devices if d.model in separate)
     log.append(f"(a) merged {len(net.devices)} devices into {len(merged)}"
+               + "".join(f"; {n} {m} kept as separate instances" for m, n in sorted(kept.items()))
                + "".join(f"\n    {n}" for n in notes))
     net.devices = merged
 
@@ -398,7 +411,8 @@ def carry_settings(net, settings, log):
     log.append("(e) the schematic's settings: " + ("; ".join(notes) or "none"))
 
 
-def reduce(net, ground="vss", threshold=1e-15, resistor="rhigh", heads=None, settings=None):
+def reduce(net, ground="vss", threshold=1e-15, resistor="rhigh", heads=None, settings=None,
+           separate=()):
     """Applies (d), (a), (b), (c) and (e) in that order; returns the log lines. heads:
     (parameter, the kit's default) of the resistor's head resistance, summed over merged units;
     settings: {model: {parameter: value}} from the schematic (schematic_settings)."""
@@ -407,7 +421,7 @@ def reduce(net, ground="vss", threshold=1e-15, resistor="rhigh", heads=None, set
     log = []
     before = node_capacitance(net.caps, ground)
     drop_grounded(net, ground, log)
-    merge_parallel(net, log)
+    merge_parallel(net, log, separate)
     ground_couplings(net, ground, threshold, log)
     merge_series(net, ground, resistor, log, heads)
     sum_parallel_caps(net, ground, log)
@@ -444,6 +458,8 @@ def main(argv=None):
                         help="couplings under this are grounded (fF)")
     parser.add_argument("--kit-resistors", default=KIT_RESISTORS,
                         help="the kit's resistor models, for rhigh's default rzspec")
+    parser.add_argument("--separate", action="append", default=[],
+                        help="a model whose parallel devices stay separate instances (npn13g2)")
     parser.add_argument("--schematic", help="the cell's schematic, for the settings of --carry")
     parser.add_argument("--carry", action="append", default=[],
                         help="a parameter that the schematic sets and the extraction lacks (selft)")
@@ -460,7 +476,8 @@ def main(argv=None):
                 settings, _ = schematic_settings(handle.read(), [c.lower() for c in args.carry])
             if not settings:
                 raise NetlistError(f"{args.schematic} sets none of {', '.join(args.carry)}")
-        log = reduce(net, args.ground, args.threshold_ff * 1e-15, heads=heads, settings=settings)
+        log = reduce(net, args.ground, args.threshold_ff * 1e-15, heads=heads, settings=settings,
+                     separate=tuple(m.lower() for m in args.separate))
     except (OSError, NetlistError) as error:
         print(f"reduce_extraction: {error}", file=sys.stderr)
         return 1

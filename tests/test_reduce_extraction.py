@@ -218,3 +218,13 @@ def test_bent_units_not_merged_in_series():
 def test_unit_shorted_on_itself_left_alone():
     net = reduced(f"X1 a a {UNIT}\nX2 a n {UNIT}\nX3 n b {UNIT}")
     assert sorted(tuple(d.nodes[:2]) for d in net.devices) == [("a", "a"), ("a", "b")]
+
+
+def test_separate_model_keeps_its_instances():
+    # each instance keeps its own mismatch draw; other models still merge
+    body = (f"X1 c b e vss npn13g2 nx=4\nX2 c b e vss npn13g2 nx=4\n"
+            f"X3 d g s vss {NMOS}\nX4 d g s vss {NMOS}")
+    net = netlist(body)
+    r.reduce(net, heads=HEADS, separate=("npn13g2",))
+    assert sorted((d.model, d.m) for d in net.devices) == [("npn13g2", 1), ("npn13g2", 1),
+                                                           ("sg13_lv_nmos", 2)]
