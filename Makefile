@@ -30,7 +30,7 @@ layout:
 reduced: layout
 	signoff extract signoff/bg_core.toml bg_core
 	python3 layout/reduce_extraction.py build/extracted/bg_core.spice -o build/reduced/bg_core.spice \
-	  --separate npn13g2 --schematic cells/bg_core.spice --carry selft
+	  --separate-on vb --schematic cells/bg_core.spice --carry selft
 	@$(call timed,extraction reduced)
 
 ctrl:

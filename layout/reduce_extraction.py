@@ -2,7 +2,7 @@
 simulates at the schematic's cost, and write it into build/.
 
     python3 layout/reduce_extraction.py build/extracted/bg_core.spice -o build/reduced/bg_core.spice \
-        --separate npn13g2 --schematic cells/bg_core.spice --carry selft
+        --separate-on vb --schematic cells/bg_core.spice --carry selft
 
 Input: the netlist that `signoff extract signoff/bg_core.toml bg_core` writes (one .subckt,
 device lines X..., capacitors C..., and Rfloat resistors that hold floating nets). Five steps,
@@ -11,18 +11,22 @@ each printed with what it merged, moved or set:
 (d) Devices whose every terminal is on the ground net (vss) are dropped: the dummies. They
     carry no current and hold no node of their own.
 (a) Parallel devices, equal in model, parameters and every terminal (in order), become one
-    instance with m = their count, but those of a model named by --separate. Exact at a corner
-    without mismatch: the extraction gives wires no resistance, so parallel units on the same
-    nets see the same voltages, and the kit's subcircuits scale every current and charge by m.
-    Not exact for mismatch: copies made with m share ONE mismatch draw, where the drawn units
-    each draw their own, and the kit draws each npn13G2 instance's emitter area with 10% sigma
-    whatever its Nx. The models configurations draw mismatch samples of the whole circuit
-    (the locked row comp_offset: 10 samples at three corners), so bg_core's HBTs stay separate
-    instances there (--separate npn13g2): with Q1 as m = 8 and Q2 as m = 16 one sample at
-    fast (seed 8) settled with VREF at 0.887 V, where the same draw with the units separate
-    gave 1.018 V and Magic's full extraction 1.006 V (design note 76). The rows whose figure
-    is the core's own mismatch (trip_spread, make trip-mismatch) simulate Magic's full
-    extraction (signoff/witness_therm_full_core.toml, signoff/trip_mismatch/).
+    instance with m = their count, but those with a terminal on a net named by --separate-on.
+    Exact at a corner without mismatch: the extraction gives wires no resistance, so parallel
+    units on the same nets see the same voltages, and the kit's subcircuits scale every current
+    and charge by m (ngspice's gmin is the exception: one instance with m carries one device's
+    gmin across its junctions, where separate instances carry one each). Not exact for
+    mismatch: copies made with m share ONE mismatch draw, where the drawn units each draw their
+    own, and the kit draws each npn13G2 instance's emitter area with 10% sigma whatever its Nx.
+    The models configurations draw mismatch samples of the whole circuit (the locked row
+    comp_offset: 10 samples at three corners), so the pair's units, Q1 and Q2, whose bases are
+    VB, stay separate instances (--separate-on vb): merged with m, one sample at fast (seed 8)
+    settled with VREF at 0.887 V, where the same draw with the units separate gave 1.018 V and
+    Magic's full extraction 1.006 V (design note 76). The cut-off copies (the balance and
+    replica sets) are merged: their draw moves only their leakage, and with them separate the
+    CI run took 178.1 of its 180 CPU-minutes. The rows whose figure is the core's own mismatch
+    (trip_spread, make trip-mismatch) simulate Magic's full extraction
+    (signoff/witness_therm_full_core.toml, signoff/trip_mismatch/).
 (b) Couplings under the threshold (1 fF) are grounded on both sides: C between a and b becomes
     C from a to vss and C from b to vss, so each node keeps its whole capacitance; a coupling of
     exactly the threshold is kept. Parallel capacitors are then summed.
@@ -193,11 +197,14 @@ def drop_grounded(net, ground, log):
 
 def merge_parallel(net, log, separate=()):
     """Parallel devices, equal in model, parameters and terminals, become one with m; those
-    of a model in `separate` stay separate instances (each its own mismatch draw)."""
+    with a terminal on a net in `separate` stay separate instances (each its own mismatch draw)."""
     groups = collections.OrderedDict()
+    kept = collections.Counter()
     for d in net.devices:
         params = tuple(sorted((k, v) for k, v in d.params.items() if k != "m"))
-        key = (d.model, tuple(d.nodes), params) if d.model not in separate else (d.model, id(d))
+        alone = any(n in separate for n in d.nodes)
+        key = (d.model, id(d)) if alone else (d.model, tuple(d.nodes), params)
+        kept[d.model] += alone
         groups.setdefault(key, []).append(d)
     merged, notes = [], []
     for key, group in groups.items():
@@ -208,9 +215,9 @@ def merge_parallel(net, log, separate=()):
             first.params["m"] = fmt(m)
             notes.append(f"{len(group)} {model} on ({' '.join(nodes)}) -> {first.name} m={fmt(m)}")
         merged.append(first)
-    kept = collections.Counter(d.model for d in net.devices if d.model in separate)
     log.append(f"(a) merged {len(net.devices)} devices into {len(merged)}"
-               + "".join(f"; {n} {m} kept as separate instances" for m, n in sorted(kept.items()))
+               + "".join(f"; {n} {m} on {', '.join(separate)} kept as separate instances"
+                         for m, n in sorted(kept.items()) if n)
                + "".join(f"\n    {n}" for n in notes))
     net.devices = merged
 
@@ -458,8 +465,8 @@ def main(argv=None):
                         help="couplings under this are grounded (fF)")
     parser.add_argument("--kit-resistors", default=KIT_RESISTORS,
                         help="the kit's resistor models, for rhigh's default rzspec")
-    parser.add_argument("--separate", action="append", default=[],
-                        help="a model whose parallel devices stay separate instances (npn13g2)")
+    parser.add_argument("--separate-on", action="append", default=[],
+                        help="a net whose devices stay separate instances (vb: the pair's units)")
     parser.add_argument("--schematic", help="the cell's schematic, for the settings of --carry")
     parser.add_argument("--carry", action="append", default=[],
                         help="a parameter that the schematic sets and the extraction lacks (selft)")
@@ -477,7 +484,7 @@ def main(argv=None):
             if not settings:
                 raise NetlistError(f"{args.schematic} sets none of {', '.join(args.carry)}")
         log = reduce(net, args.ground, args.threshold_ff * 1e-15, heads=heads, settings=settings,
-                     separate=tuple(m.lower() for m in args.separate))
+                     separate=tuple(args.separate_on))
     except (OSError, NetlistError) as error:
         print(f"reduce_extraction: {error}", file=sys.stderr)
         return 1

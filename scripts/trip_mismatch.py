@@ -48,7 +48,7 @@ SETTINGS = (85, 105)
 TEMPCO_FIGS = ("v_tap85_zero_c", "v_tap105_zero_c", "v_tap85_slope_mv_c", "v_tap105_slope_mv_c")
 OFFSET_FIG = "trimmed_signed_mv"
 # Magic's full extraction of bg_core, every unit its own instance and its own mismatch draw
-# (the models configurations simulate a reduced form whose parallel units share one draw)
+# (the models configurations simulate a reduced form whose string segments draw once each)
 CONFIG = "signoff/trip_mismatch/witness_therm_trip_mismatch.toml"
 CORNER = "typ"
 BUDGET_SIGMA_C = 2.0     # the plan's budget for the untrimmed trip spread (1 sigma), so that 3 sigma fits in 6 C
@@ -182,7 +182,7 @@ def core_source(config=CONFIG):
         return "Schematic: every block, bg_core too"
     if core.get("extracted"):
         return (f"bg_core from the netlist {core['extracted']} (the project's reduced extraction, whose "
-                "parallel units share one mismatch draw), the other blocks from their schematics")
+                "merged parts share one mismatch draw), the other blocks from their schematics")
     return ("bg_core from Magic's full extraction of its layout (layout/bg_core.py), every unit its "
             "own instance and mismatch draw, the other blocks from their schematics")
 

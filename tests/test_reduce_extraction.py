@@ -220,11 +220,11 @@ def test_unit_shorted_on_itself_left_alone():
     assert sorted(tuple(d.nodes[:2]) for d in net.devices) == [("a", "a"), ("a", "b")]
 
 
-def test_separate_model_keeps_its_instances():
-    # each instance keeps its own mismatch draw; other models still merge
-    body = (f"X1 c b e vss npn13g2 nx=4\nX2 c b e vss npn13g2 nx=4\n"
-            f"X3 d g s vss {NMOS}\nX4 d g s vss {NMOS}")
-    net = netlist(body)
-    r.reduce(net, heads=HEADS, separate=("npn13g2",))
-    assert sorted((d.model, d.m) for d in net.devices) == [("npn13g2", 1), ("npn13g2", 1),
-                                                           ("sg13_lv_nmos", 2)]
+def test_devices_on_a_separate_net_keep_their_instances():
+    # each instance on vb keeps its own mismatch draw; other parallel devices still merge
+    body = ("X1 c b e vss npn13g2 nx=4\nX2 c b e vss npn13g2 nx=4\n"
+            "X3 vdd ra ra vss npn13g2 nx=4\nX4 vdd ra ra vss npn13g2 nx=4")
+    net = netlist(body, ports="b vdd ra vss")
+    r.reduce(net, heads=HEADS, separate=("b",))
+    assert sorted((tuple(d.nodes), d.m) for d in net.devices) == [
+        (("c", "b", "e", "vss"), 1), (("c", "b", "e", "vss"), 1), (("vdd", "ra", "ra", "vss"), 2)]

@@ -117,13 +117,14 @@ layout itself, drawn from the GDS.
   Q2) that LVS catches.
 - The benches of the models configurations simulate Magic's extraction of this layout in a
   reduced form (layout/reduce_extraction.py, `make reduced`; design note 76): the 16 dummies
-  dropped, parallel units merged with m (Q1 8, Q2 16, the balance and replica sets), the 793
-  couplings under 1 fF grounded on both sides, the string's units merged into its segments
-  with their heads kept (rzspec summed), the schematic's selft = 0 on the HBTs: 12 devices
-  and 137 capacitors for Magic's 210 devices and 1,033 capacitors, each node's capacitance
-  kept. Magic's full extraction, every unit its own mismatch draw, stays in bg_core's own
-  configuration, in the rows that draw mismatch samples of the core and in the reduction's
-  check (signoff/witness_therm_full_core.toml).
+  dropped, the 793 couplings under 1 fF grounded on both sides, the string's units merged
+  into its segments with their heads kept (rzspec summed), the schematic's selft = 0 on the
+  HBTs, which stay separate instances, each its own mismatch draw (merged with m, they
+  share one, and a mismatch sample of comp_offset failed): 95 devices and 137 capacitors for
+  Magic's 210 devices and 1,033 capacitors, each node's capacitance kept. Magic's full
+  extraction, every unit its own mismatch draw, stays in bg_core's own configuration, in the
+  rows whose figure is the core's mismatch (trip_spread, make trip-mismatch) and in the
+  reduction's check (signoff/witness_therm_full_core.toml).
 
 ## Set-up on a fresh machine
 

@@ -32,7 +32,7 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | L6 | the trip bench decides while the input still drifts | v(inp) - v(inn) read before each decision; a run fails if it moves by more than 0.3 mV or its decisions disagree (note 67) | trip at three corners (move85_mv, move105_mv) | CI run of 2026-12-25 (ebfa970): trips 84.51 / 104.42 C (typ), 85.74 / 105.75 C (slow), 84.80 / 104.79 C (fast), all met; the input moved at most 0.013 mV across a run's decisions; the same trips since the controller clocks the comparator in the decision cycles only (note 71) |
 | L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71. CI run of 2026-12-25 (6bfbd33, bg_core drawn and its own configuration added, the core's HBTs as Nx=4 units, the kick bench's largest step 0.25 us): 24.5 min and 178.5 CPU-min, within 30 and 180 with little to spare; with the extracted core in every bench CI would not hold it (note 74) |
 | L8 | the 1.2 V current has no figure | the controller's kit cells in their own deck (trapezoidal, its own tolerances), replaying the cmp and vld of a whole-circuit run, plus the level shifters' low side from that run (note 44) | supply at typical (ivddl_na, ivddl_cells_na, ivddl_ls_na) | session run (make supply-logic, 2026-12-25, before the comparator's last change): 79.9 nA (cells 75.6, level shifters 4.3) against 50: unmet, pending (the clock input stage and buffer of the controller); the CI run prints the level shifters' share alone, 1.29 nA |
-| D1 | the untrimmed trip misses 6 C over mismatch | not built here: more Q1 and Q2 instances, M3, M4 and M6 as interleaved units, the 105 C mean re-centred (the plan's budget is now 2 C sigma, aim 1.5 C) | make trip-mismatch (50 samples, typical, Magic's full extraction, docs/trip-mismatch.md); the 10-sample rows trip_spread_85 / _105 in CI (signoff/witness_therm_full_core.toml) | @@TM@@ Open (pending: trip-spread) |
+| D1 | the untrimmed trip misses 6 C over mismatch | not built here: more Q1 and Q2 instances, M3, M4 and M6 as interleaved units, the 105 C mean re-centred (the plan's budget is now 2 C sigma, aim 1.5 C) | make trip-mismatch (50 samples, typical, Magic's full extraction, docs/trip-mismatch.md); the 10-sample rows trip_spread_85 / _105 in CI (signoff/witness_therm_full_core.toml) | make trip-mismatch of 2026-12-25 on Magic's full extraction (its own configuration, signoff/trip_mismatch/): 2.62 / 2.51 C sigma at the 85 / 105 C settings, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7): over the 2 C budget, as the review found; open (pending: trip-spread) |
 | D2 | the crossings' figures are stale; the held start never ran there | make crossings on the extracted core (reduced form), held start added with its row held_start_settle; R8 above | make crossings of 2026-12-25 (docs/crossings.md) | every bench ran at the three crossing corners. Met: tempco (VREF flat within 1.76 / 7.57 / 4.40 mV at fast 2.0 V / res bcs with hbt wcs / res wcs with hbt bcs), stability (61.4 / 64.1 / 76.6 deg at 125 C; at res wcs with hbt bcs it first failed to find its 125 C operating point, fixed by the schematic's selft = 0 in the reduction, design note 76), start-up (VREF settled in 184.8 / 237.9 / 363.4 us, calibration done at 1500.1 us), held start (178.8 / 154.0 / 427.0 us, row 500), kick (ripple 0.062 / 0.046 / 0.062 mV), offset (0.69 / 0.44 / 0.44 mV after trim), trip at fast 2.0 V (errors 0.89 / 0.56 C). Missed: the trip at the passives-against-HBTs crossings (R8) |
 | D3 | the trim's bias has not settled when the search tests its top bits (slow, cold) | not built here; the claims that said it settles (cells/comparator.spice, docs/controller.md) now give the review's figures | a bias-up bench at three corners and the offset search from the power-up ramp with a planted 14.5-step offset at slow (not built) | open (pending: trim-settling): one unit at 37%, 84%, 97.7% of its final current at the sign, bit 4 and bit 3 decisions at ss, 2.0 V, 0 C (the review's run) |
 | D4 | the 1.2 V current is over its limit and CI never measures it | not built here: a clock input stage that draws little crossing current on slow edges, the clock gated off the registers that hold still, a cells' deck robust enough for CI | the supply bench at typ in CI with the cells | open (pending: idd_logic): 79.9 nA where measured (make supply-logic, before the comparator's last change) |

@@ -1,4 +1,4 @@
-# 76: every bench on the extracted core: Magic's extraction reduced, and the heads it first dropped
+# 76: every bench on the extracted core: Magic's extraction reduced; the heads, the self-heating and the mismatch it first lost
 
 **Seen.** Magic's flat extraction of bg_core (`signoff extract signoff/bg_core.toml bg_core`,
 build/extracted/bg_core.spice) holds 101 HBTs, 108 rhigh units, 1,033 capacitors and 108
@@ -9,14 +9,15 @@ the schematic (the review of the drawn core, finding D6).
 **Fix.** layout/reduce_extraction.py writes build/reduced/bg_core.spice (`make reduced`, part
 of `make build`), which both models configurations name in bg_core's `extracted` key:
 (d) the 16 dummies (every terminal on vss) dropped; (a) parallel units on the same nets with
-the same parameters merged into one instance with m: Q1 8, Q2 16, the balance sets 13 and 16,
-the replica sets 18 and 18 (the wires have no resistance in this extraction, so this is exact
-without mismatch); (b) the 793 couplings under 1 fF (105.7 fF) grounded on both sides; (c) the
-string's 103 series units merged into the four segments RD, RP, RT1 and RT2 (RT3 is one unit),
-the 99 inner nodes' capacitance (73.7 fF) split in halves to the segments' ends. Each node
-keeps its capacitance (1,744.3 fF summed over nodes, a coupling at both ends; of it 11.7 fF
-lands on the string's end at vss). 12 devices and 137 capacitors remain; signoff's match
-passes (netgen: circuits match uniquely).
+the same parameters merged into one instance with m, but for the HBTs, which stay separate
+instances (below: 'mismatch'); (b) the 793 couplings under 1 fF (105.7 fF) grounded on both
+sides; (c) the string's 103 series units merged into the four segments RD, RP, RT1 and RT2
+(RT3 is one unit), the 99 inner nodes' capacitance (73.7 fF) split in halves to the segments'
+ends; (e) the schematic's selft = 0 on every HBT (below: 'self-heating'). Each node keeps its
+capacitance (1,744.3 fF summed over nodes, a coupling at both ends; of it 11.7 fF lands on the
+string's end at vss). 95 devices (89 HBTs, M5a, five resistors) and 137 capacitors remain of
+Magic's 210 devices and 1,033 capacitors; signoff's match passes (netgen: circuits match
+uniquely).
 
 **Seen, the heads.** The first reduction merged each segment into one rhigh of the summed
 length, as the review proposed. Its own row (reduction bench: tempco's DC walk on the full and
@@ -38,16 +39,32 @@ at typ, bcs and wcs, 0 and 125 C (0.5 V across, ngspice DC). The reduction's row
 0.0016 / 0.0021 / 0.0016 mV of VREF and 0.0001 / 0 / 0 C of crossing (typ / slow / fast, the
 same runs after the change; crossings printed to 0.001 C).
 
-**What stays inexact.** Copies made with m share one mismatch draw, so every run that draws
-mismatch samples of the core simulates Magic's full extraction: the trip_spread rows
-(signoff/witness_therm_full_core.toml, 10 samples at typ, 234 CPU-seconds) and `make
-trip-mismatch` (signoff/trip_mismatch/witness_therm_trip_mismatch.toml). The locked row
-comp_offset draws its 10 samples on the reduced core too; its figure is the comparator's
-residual, which the core's draw moves only through the common mode. With ngspice's default
-gmin (1e-12 S, the whole-circuit benches) one instance with m = 16 carries one device's gmin
-across its junctions where 16 instances carry 16: a leakage device at 125 C and 1 V read 3.796
-nA as m = 16 against 3.841 nA as 16 instances, the difference being the simulator's
-conductance, not the kit's model; the DC walks run at gmin 1e-15 S (design note 11).
+**Seen, mismatch.** The first CI run with the reduced core in every bench (2026-12-25, commit
+8ae83b5; Q1, Q2, the balance and the replica sets each one instance with m) failed the locked
+row comp_offset: at fast, mismatch sample 8, the offset bench's start-up run ended with VREF
+at 0.887 V, outside its 0.9 to 1.25 V window. **Cause.** Copies made with m share one mismatch
+draw, and the kit draws each npn13G2 instance's emitter area with 10% sigma whatever its Nx:
+Q2 as m = 16 draws one area error for all sixteen units, four times the averaged sigma of the
+drawn layout, and comp_offset draws its 10 samples of the whole circuit, core included, at
+three corners. The same sample's start-up on the same deck (plain ngspice): VREF 0.887 V with
+the HBTs merged, 1.018 V with them as separate instances, 1.006 V on Magic's full extraction
+(the last two differ by the resistors' draws: one merged segment draws otherwise than its
+units). **Fix.** The reduction keeps the HBTs as separate instances (`--separate npn13g2`);
+(a) then merges nothing in this cell, and stays in the script for cells whose parallel units
+draw no mismatch of their own. With it, comp_offset at fast over its 10 samples: 0.0625 to
+0.6875 mV (`signoff sim ... offset --corner fast`, 2026-12-25). Cost, one bench at one corner
+with 8 runs sharing the cores, 2026-12-25: supply at typ 261 s (0.11888 uA), kick at slow 157 s
+(ripple 0.0587 mV), start-up at fast 227 s (VREF settled in 177.5 us): about the schematic's
+(its own 89 HBTs are separate instances too; 226, 130 and 197 s in the review's runs).
+
+**What stays inexact.** The rows whose figure is the core's own mismatch run on Magic's full
+extraction, every unit its own draw: the trip_spread rows (signoff/witness_therm_full_core.toml,
+10 samples at typ, 234 CPU-seconds) and `make trip-mismatch`
+(signoff/trip_mismatch/witness_therm_trip_mismatch.toml); each merged string segment draws its
+resistor mismatch once. With ngspice's default gmin (1e-12 S, the whole-circuit benches) one
+instance with m = 16 would carry one device's gmin across its junctions where 16 instances
+carry 16 (a leakage device at 125 C and 1 V: 3.796 nA as m = 16, 3.841 nA as 16 instances); with
+the HBTs separate the reduced netlist carries the extraction's junctions one for one.
 
 **Seen, self-heating.** `make crossings` on the reduced core (2026-12-25) failed one bench:
 stability at res wcs with hbt bcs, 125 C. Its 0 to 125 C walk converged, but the operating
@@ -64,8 +81,8 @@ extraction with selft = 1, read 0.0027 mV and 0.0002 C at fast (self-heating mov
 crossings by under 0.001 C). The full extraction in signoff/bg_core.toml, the trip_spread
 rows and `make trip-mismatch` keeps the kit's default: their DC walks converge.
 
-**Cost** (one bench at one corner, one core, `signoff sim`, 2026-12-25, before the heads fix,
-which changes no device count): trip at typ 533 CPU-seconds (the schematic: about 15 CPU-minutes
-a corner, design note 74), kick at slow 126 s (ripple 0.0594 mV), start-up at fast 172 s
-(VREF settled in 177.4 us), supply at typ 190 s (0.11888 uA); tempco at typ 8 s against 26 s on
-the full extraction.
+**Cost of the first form** (HBTs merged with m; one bench at one corner, one core, `signoff
+sim`, 2026-12-25): trip at typ 533 CPU-seconds (the schematic: about 15 CPU-minutes a corner,
+design note 74), kick at slow 126 s (ripple 0.0594 mV), start-up at fast 172 s (VREF settled in
+177.4 us), supply at typ 190 s (0.11888 uA); tempco at typ 8 s against 26 s on the full
+extraction. The CI run of 8ae83b5 with that form took 16.0 minutes and 113.6 CPU-minutes.
