@@ -35,56 +35,63 @@ kick_ripple and kick_shift, limit 0.5 mV).
 ## Results
 
 Every figure names the run that made it and whether it comes from the schematic, the
-model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-25 (8
-cores, commit 6bfbd33); its `signoff run` prints every row (tables in
-build/signoff/NAME/spec/table.md). bg_core is drawn (see Layout): its own configuration
-judges its DRC, LVS and a row on its extracted netlist; every other figure of the CI run is
-from the schematic, which holds the layout's devices and string units (the benches on the
-extracted core are open: design note 74, pending extracted-benches). No model is built yet.
-Unmet and unmeasured rows stand in `signoff/pending`, which CI prints. Three figures are
+model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-26 (8
+cores, commit 139e82e); its `signoff run` prints every row (tables in
+build/signoff/NAME/spec/table.md). bg_core is drawn (see Layout), and every bench of the
+models configurations simulates its extraction in a reduced form (layout/reduce_extraction.py,
+design note 76), with the other blocks, which are not drawn yet, as schematics: "extracted
+core" below. signoff's tables mark those rows "on the schematic", and its notes list the
+other blocks as "simulated from the SPICE netlist, with no layout extracted". Magic's full extraction is simulated in bg_core's own configuration, in the
+reduction's check and in the rows whose figure is the core's own mismatch. No model is built
+yet. Unmet and unmeasured rows stand in `signoff/pending`, which CI prints. Three figures are
 typ / slow / fast.
 
 | row (limit) | figure | run | source |
 |---|---|---|---|
 | bg_core DRC, LVS | zero errors in the kit's deck; LVS: 89 HBTs, M5a and the string's five resistors (104 units merged in series) and 11 ports match; the planted layout fault (a Q1 wired as a Q2) caught by LVS | bg_core.toml, CI run | extracted layout |
-| core_vref_tc, own row (<= 12 mV) | 0.92 / 1.28 / 1.89 mV (VREF over 0 to 125 C; the loop, leakage compensation and start-up as schematics) | core_tempco (bg_core.toml), CI run | extracted core |
-| function_typ, trip error at typical (<= 6 C) | 0.922 C (trip at 85.607 C for 85 C, 104.078 C for 105 C; 0.2 C brackets) | trip, typ, CI run | schematic, whole circuit with the controller's RTL |
-| trip_85, trip_105 (<= 6 C, every corner) | trips 85.607 / 86.887 / 85.877 C and 104.078 / 105.441 / 104.419 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.013 mV across a run's three decisions (limit 0.3 mV) | trip, CI run | schematic, whole circuit |
-| the same trips on the extracted core | 85.578 / 86.863 / 85.837 C and 104.044 / 105.414 / 104.373 C | trip, the CI run of 8593484 (stopped by hand after 66 minutes; design note 74) | extracted core, whole circuit |
-| vref_tc (<= 12 mV) | 0.917 / 1.274 / 1.877 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | schematic |
-| vref_tc_typ, stretch (<= 5 mV) | 0.917 mV | tempco, typ, CI run | schematic |
-| ptat_linearity (<= 15%) | 1.92 / 1.87 / 1.92 % | tempco, CI run | schematic |
-| vce_max (<= 1.3 V) | 0.947 / 0.712 / 1.176 V | tempco, CI run | schematic |
-| vbc_forward (<= 0.3 V) | -0.381 / -0.144 / -0.609 V (reverse biased) | tempco, CI run | schematic |
-| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.925 / 1.285 / 1.890 mV and 1.91 / 1.89 / 1.92 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | schematic |
-| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.158 / 0.183 nA; taken by leakcomp, the NMOS replica mirror, 0.179 / 0.169 / 0.193 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | schematic |
-| loop_pm (>= 45 deg) | 84.1 / 81.5 / 74.6 (typ at 0 / 27 / 125 C), 90.8 / 88.2 / 82.1 (slow), 75.1 / 72.5 / 64.9 deg (fast): all nine points | stability, CI run | schematic |
-| vref_settle (<= 500 us) | 297 / 405 / 174 us, against the run's final value 1.0257 / 1.0269 / 1.0292 V (drift in the last cycle -0.19 / -0.23 / +0.01 mV); overshoot at power-up 36 / 24 / 25 % (open: pending startup-overshoot) | startup, CI run | schematic, whole circuit |
-| cal_done (<= 2000 us) | 1500 us at every corner | startup, CI run | schematic, whole circuit |
-| sel_change_vref, own row (<= 1%) | VREF within 0.073 / 0.050 / 0.117 % of its final value after a SEL change | startup, CI run | schematic, whole circuit |
-| held_start_settle, own row (<= 500 us) | 309.2 / 335.0 / 172.2 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it (faults 1 of 1) | held_start (witness_therm_cases), CI run | schematic, core blocks |
-| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.044 / 0.057 / 0.127 mV; mean shift 0.0011 / 0.0067 / 0.0003 mV; inp - inn at the decisions within 0.0041 / 0.033 / 0.0047 mV of idle (was 10 mV of ripple, review L2); largest step 0.25 us (design note 75) | kick (witness_therm_cases), CI run | schematic |
-| comp_offset (<= 1.5 mV, 10 samples) | 0.5625 / 0.6875 / 0.6875 mV, worst of 10 mismatch samples (bracketed to 1/8 mV); 1.0625 mV worst of 50 samples at typ on the extracted core (make trip-mismatch) | offset, CI run | schematic |
-| comp_offset_raw (printed) | 0.31 to 6.94 mV over the 30 samples of the three corners | offset, CI run | schematic |
-| half_unit_residue, own row (<= 1.5 mV) | 0.563 / - / 0.563 mV for a planted +4.95-step offset | half_case (witness_therm_cases), CI run | schematic |
-| comp_noise (printed) | 197.1 / 187.6 / 227.4 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise and the hold capacitors' sampled noise added in power | comp_noise, CI run | schematic |
-| idd_analog (<= 0.6 uA) | 0.1192 uA (typ, 27 C) | supply, typ, CI run | schematic, whole circuit with the controller's RTL |
-| idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change; not run in CI, whose bench prints the level shifters' share alone (1.29 nA) because the cells' deck still stops at some clock edges (pending, design note 44) | supply, typ | schematic |
+| core_vref_tc, own row (<= 12 mV) | 0.92 / 1.28 / 1.89 mV (VREF over 0 to 125 C; the loop, leakage compensation and start-up as schematics) | core_tempco (bg_core.toml), CI run | Magic's full extraction of the core |
+| reduction_vref, reduction_trip, own rows (<= 0.1 mV, <= 0.05 C) | the reduced against Magic's full extraction in tempco's DC walk: VREF within 0.0033 / 0.0033 / 0.0035 mV over 0 to 125 C, the taps' crossings within 0.0002 / 0.0003 / 0.0005 C | reduction (witness_therm_full_core), CI run | both extractions of the core |
+| function_typ, trip error at typical (<= 6 C) | 1.166 C (trip at 85.344 C for 85 C, 103.834 C for 105 C; 0.2 C brackets) | trip, typ, CI run | extracted core, whole circuit with the controller's RTL |
+| trip_85, trip_105 (<= 6 C, every corner) | trips 85.344 / 86.584 / 85.653 C and 103.834 / 105.162 / 104.209 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.018 mV across a run's decisions (limit 0.3 mV). About 0.1 C of each is ngspice's default gmin in the whole-circuit benches: at typ the trip's DC prediction crosses at 85.544 C, and at 85.645 C with gmin 1e-15 S (design note 76) | trip, CI run | extracted core, whole circuit |
+| vref_tc (<= 12 mV) | 0.924 / 1.280 / 1.887 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | extracted core |
+| vref_tc_typ, stretch (<= 5 mV) | 0.924 mV | tempco, typ, CI run | extracted core |
+| ptat_linearity (<= 15%) | 1.91 / 1.89 / 1.90 % | tempco, CI run | extracted core |
+| vce_max (<= 1.3 V) | 0.947 / 0.712 / 1.176 V | tempco, CI run | extracted core |
+| vbc_forward (<= 0.3 V) | -0.381 / -0.144 / -0.610 V (reverse biased) | tempco, CI run | extracted core |
+| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.931 / 1.291 / 1.900 mV and 1.92 / 1.89 / 1.92 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | extracted core |
+| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.158 / 0.183 nA; taken by leakcomp, the NMOS replica mirror, 0.179 / 0.169 / 0.192 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | extracted core |
+| loop_pm (>= 45 deg) | 80.4 / 77.8 / 71.1 (typ at 0 / 27 / 125 C), 87.1 / 84.6 / 78.6 (slow), 71.3 / 68.8 / 61.5 deg (fast): all nine points | stability, CI run | extracted core |
+| vref_settle (<= 500 us) | 304 / 414 / 178 us, against the run's final value 1.0268 / 1.0281 / 1.0301 V (drift in the last cycle -0.20 / -0.24 / +0.01 mV); overshoot at power-up 36 / 25 / 23 % (open: pending startup-overshoot) | startup, CI run | extracted core, whole circuit |
+| cal_done (<= 2000 us) | 1500 us at every corner | startup, CI run | extracted core, whole circuit |
+| sel_change_vref, own row (<= 1%) | VREF within 0.070 / 0.048 / 0.113 % of its final value after a SEL change | startup, CI run | extracted core, whole circuit |
+| held_start_settle, own row (<= 500 us) | 283.0 / 399.6 / 175.4 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it (faults 1 of 1) | held_start (witness_therm_cases), CI run | extracted core, core blocks |
+| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.045 / 0.059 / 0.130 mV; mean shift 0.0012 / 0.0077 / 0.0003 mV; inp - inn at the decisions within 0.0036 / 0.036 / 0.0037 mV of idle (was 10 mV of ripple, review L2); largest step 0.25 us (design note 75) | kick (witness_therm_cases), CI run | extracted core |
+| comp_offset (<= 1.5 mV, 10 samples) | 0.6875 / 0.4375 / 0.8125 mV, worst of 10 mismatch samples (bracketed to 1/8 mV); 1.0625 mV worst of 50 samples at typ on Magic's full extraction (make trip-mismatch) | offset, CI run | extracted core (Q1's and Q2's units each their own draw; design note 76) |
+| comp_offset_raw (printed) | 0.06 to 8.31 mV over the 30 samples of the three corners | offset, CI run | extracted core |
+| half_unit_residue, own row (<= 1.5 mV) | 0.563 / - / 0.563 mV for a planted +4.95-step offset | half_case (witness_therm_cases), CI run | extracted core |
+| comp_noise (printed) | 197.1 / 187.7 / 227.3 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise and the hold capacitors' sampled noise added in power | comp_noise, CI run | extracted core |
+| idd_analog (<= 0.6 uA) | 0.1182 uA (typ, 27 C) | supply, typ, CI run | extracted core, whole circuit with the controller's RTL |
+| idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change, on the core's schematic; not run in CI, whose bench prints the level shifters' share alone (1.28 nA) because the cells' deck still stops at some clock edges (pending, design note 44; design review D4) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
-| untrimmed trip over mismatch (plan's budget 3 C sigma) | 2.62 / 2.51 C sigma (85 / 105 C settings) over 50 samples, worst samples 6.61 and 7.82 C below the setting; the taps' crossing alone 2.60 / 2.48 C (the schematic with Q2 as 8 x Nx=8: 3.20 / 3.10 C); the 10-sample rows trip_spread_85 / _105 print the crossings' sigma, 2.21 / 2.08 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25, extracted core; trip_spread, CI run, schematic | as named |
+| untrimmed trip over mismatch (plan's budget 2 C sigma since the review of the drawn core, D1) | OVER: 2.62 / 2.51 C sigma (85 / 105 C settings) over 50 samples, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7); outside 6 C: 1 of 50 samples at the 85 C setting (7), 3 at 105 C (6, 7, 15); the taps' crossing alone 2.60 / 2.48 C (pending: trip-spread); the 10-sample rows trip_spread_85 / _105 print the crossings' sigma, 3.16 / 3.01 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread (witness_therm_full_core), CI run | Magic's full extraction of the core |
 | model rows, logic_bench, flow rows | not built yet (pending) | - | - |
 
-At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-25, schematic,
-the circuit of the CI run of ebfa970, before the core's HBTs became units; not rerun since):
-every bench met its rows at fast, 125 C and 2.0 V; at res bcs with hbt wcs the trip misses
-(91.08 and 111.73 C, errors 6.08 and 6.73 C; design review R8), at res wcs with hbt bcs it
-holds just within (5.35 and 5.98 C). The miss is pending.
+At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-26, the
+extracted core, held start included) every bench ran and met its rows at fast, 125 C and
+2.0 V (trips 85.829 and 104.39 C), and at both passives-against-HBTs crossings but for the
+trip: at res bcs with hbt wcs it misses at both settings (91.987 and 111.16 C, errors 6.99 and
+6.16 C), at res wcs with hbt bcs at the 105 C setting (98.407 C, error 6.59 C; 80.416 C at 85
+C). VBE1 is absolute, so rhigh's corner (through IC = dVBE / RD) and the HBT's IS corner each
+move the trip by about 3 C and add; at the 105 C setting the two crossings lie 12.75 C apart,
+so no centring holds both within 6 C (design review R8 in docs/review.md: the analysis and
+the attempts). The miss is pending. The held start settled within 427 us at every crossing
+(row 500 us).
 
-CI's wall time in the CI run was 24.5 minutes on 8 cores, and the CPU time of all that ran
-178.5 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
-of 30 minutes and the 180 CPU-minutes a 2-core machine allows, with little to spare (the run
-of ebfa970, before the core was drawn: 18.2 and 131.5). Where the time goes: design notes
-71 and 74.
+CI's wall time in the CI run was 17.4 minutes on 8 cores, and the CPU time of all that ran
+123.0 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
+of 30 minutes and the 180 CPU-minutes a 2-core machine allows (with every HBT of the reduced
+core a separate instance, the run of 33d38cf took 24.5 and 178.1: design note 76). Where the
+time goes: design notes 71, 74 and 76.
 
 ## Layout
 
@@ -118,9 +125,10 @@ layout itself, drawn from the GDS.
 - The benches of the models configurations simulate Magic's extraction of this layout in a
   reduced form (layout/reduce_extraction.py, `make reduced`; design note 76): the 16 dummies
   dropped, the 793 couplings under 1 fF grounded on both sides, the string's units merged
-  into its segments with their heads kept (rzspec summed), the schematic's selft = 0 on the
-  HBTs, which stay separate instances, each its own mismatch draw (merged with m, they
-  share one, and a mismatch sample of comp_offset failed): 95 devices and 137 capacitors for
+  into its segments with their heads kept (rzspec summed), the cut-off balance and replica
+  sets each merged into one instance with m, the schematic's selft = 0 on the HBTs; Q1's
+  and Q2's units stay separate instances, each its own mismatch draw (merged with m they
+  share one, and a mismatch sample of comp_offset failed): 34 devices and 137 capacitors for
   Magic's 210 devices and 1,033 capacitors, each node's capacitance kept. Magic's full
   extraction, every unit its own mismatch draw, stays in bg_core's own configuration, in the
   rows whose figure is the core's mismatch (trip_spread, make trip-mismatch) and in the
@@ -147,7 +155,9 @@ configuration in `signoff/`):
 
 Outside CI: `make crossings` runs each block's shortest bench at the specification's
 crossings and writes docs/crossings.md; `make supply-logic` measures the 1.2 V current with
-the controller as kit cells (its deck is not yet robust enough for CI, design note 44).
+the controller as kit cells (its deck is not yet robust enough for CI, design note 44);
+`make trip-mismatch` runs the untrimmed trip over 50 mismatch samples on Magic's full
+extraction of the core and writes docs/trip-mismatch.md (77 minutes on 8 cores on 2026-12-25).
 
 ## Layout of the project
 

@@ -33,8 +33,8 @@ through two flip-flops on the falling edge. SEL passes a two-flop synchroniser.
 | 2^14 = 0 | 1 | off | low | periodic recalibration: READY and FLAG held |
 
 The plan's schedule (search from cycle 6, tap at 12, first trip decision at 14, READY at
-1.7 ms) is two cycles shorter here: the core is within 1% of VREF by 121 to 289 us at the
-three corners (start-up bench, session runs of 2026-12-25) and the inputs track VREF with a
+1.7 ms) is two cycles shorter here: the core is within 1% of VREF by 178 to 414 us at the
+three corners (start-up bench, CI run of 2026-12-26, extracted core) and the inputs track VREF with a
 time constant of 38 us, so four settling cycles leave margin for VREF and the inputs, and
 READY rises at 1.5 ms (start-up bench, every corner), which also shortens every
 whole-circuit run. That argument does not cover the trim's bias: ib_trim's gate line (1 pF)

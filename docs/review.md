@@ -16,7 +16,7 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | R5 | comparator polarity through ls_dn | cmp = 1 means v(inp) > v(inn); ls_dn non-inverting | offset (known offsets of each sign), trip | offset bench: the residual search's two end decisions (+-1 mV, widened to +-10 mV when the residual is outside) decide 1 and 0 at every corner run; trip: FLAG = 1 above the trip at every corner |
 | R6 | the trim budget | PTAT step, half-unit switched in after the search (calb), recalibration every 2^14 cycles | offset at typ, slow, fast over 10 mismatch samples; model run calibrated at 0 C and decided at 105 C | offset (CI run of 2026-12-25 (ebfa970)): worst 0.313 / 0.688 / 0.813 mV after trim over 10 samples (typ / slow / fast), met; the step from the raw offset, the residual and the code (step_trim_mv); the direct step is measured in the planted case only since note 71 (it was 0.90-1.30 / 0.80-1.20 / 1.28-1.66 mV over the samples, outside the 0.9-1.35 mV window at slow and fast: note 25). The model run is not built yet (pending) |
 | R7 | VCE worst at the cold end of the fast corner | M3/M4 sized for VSG 0.65-1.05 V | tempco (vce_max_v, vbc_fwd_v) at every corner | vce_max 0.950 / 0.715 / 1.179 V, vbc_fwd -0.384 / -0.146 / -0.612 V: met at every corner |
-| R8 | resistor and HBT corners add at their crossing | nominal trip centred | trip at res bcs/hbt wcs and res wcs/hbt bcs (`make crossings`, docs/crossings.md); tempco at each corner alone to split the shares | make crossings of 2026-12-25 on the extracted core (reduced form; design note 76): trips 92.063 / 111.23 C at res bcs with hbt wcs (errors +7.06 and +6.23 C: missed), 80.564 / 98.541 C at res wcs with hbt bcs (-4.44, met, and -6.46 C: missed); spans 11.50 C at the 85 C setting and 12.69 C at 105 C. Analysis (tempco's DC crossings, session runs of 2026-12-25 in a scratch copy of the crossings configuration with one corner changed at a time): the trip is where I6 RT = VBE1; I6 RT is a ratio of like resistors times VT ln 8 and moves by under 0.1 mV, but VBE1 is absolute: rhigh's sheet resistance moves IC = dVBE / RD by 1.33x (bcs) and 0.80x (wcs), so VBE1 by +9.2 / +9.7 mV at 85 / 105 C (VT ln(1360/1020) predicts 8.9 / 9.4 mV), +3.05 / +3.38 C at bcs and -2.32 / -2.57 C at wcs; the HBT corner moves IS (hbt wcs: VBE1 +9.5 / +10.1 mV), +3.51 / +3.85 C at wcs and -2.60 / -2.85 C at bcs; the two shares add within 0.07 C. Attempts, by arithmetic on those runs: (1) re-centring the 105 C tap (RT1, 2.4 C a unit) cannot hold both crossings within 6 C, since their span, 12.69 C, is wider than the 12 C window (best: +-6.34 C); (2) the 85 C tap (RT2) would need 0.48 to 0.72 of a unit (29 to 44 um more), which breaks the equal-unit string, and one whole unit moves the res wcs crossing to -6.60 C; (3) the slopes differ too little between the crossings (2.82 and 2.91 mV/C) to close the span: 0.69 C would take about 8.5 units of RT1 and move both trips by about 21 C. Open and listed with these figures (pending: crossings); a reference whose comparison does not rest on VBE1's absolute value is a change of the architecture |
+| R8 | resistor and HBT corners add at their crossing | nominal trip centred | trip at res bcs/hbt wcs and res wcs/hbt bcs (`make crossings`, docs/crossings.md); tempco at each corner alone to split the shares | make crossings of 2026-12-26 on the extracted core (reduced form; design note 76): trips 91.987 / 111.16 C at res bcs with hbt wcs (errors +6.99 and +6.16 C: missed), 80.416 / 98.407 C at res wcs with hbt bcs (-4.58, met, and -6.59 C: missed); spans 11.57 C at the 85 C setting and 12.75 C at 105 C. Analysis (tempco's DC crossings, session runs of 2026-12-25 in a scratch copy of the crossings configuration with one corner changed at a time): the trip is where I6 RT = VBE1; I6 RT is a ratio of like resistors times VT ln 8 and moves by under 0.1 mV, but VBE1 is absolute: rhigh's sheet resistance moves IC = dVBE / RD by 1.33x (bcs) and 0.80x (wcs), so VBE1 by +9.2 / +9.7 mV at 85 / 105 C (VT ln(1360/1020) predicts 8.9 / 9.4 mV), +3.05 / +3.38 C at bcs and -2.32 / -2.57 C at wcs; the HBT corner moves IS (hbt wcs: VBE1 +9.5 / +10.1 mV), +3.51 / +3.85 C at wcs and -2.60 / -2.85 C at bcs; the two shares add within 0.07 C. Attempts, by arithmetic on those runs (one unit of RT1 moves the 105 C tap by 6.99 mV, one of RT2 the 85 C tap by 6.60 mV; slopes 2.82 to 3.06 mV/C): (1) re-centring the 105 C tap cannot hold both crossings within 6 C, since their span, 12.75 C, is wider than the 12 C window (best: +-6.38 C); (2) the 85 C tap would need 0.44 to 0.66 of a unit of RT2 (27 to 40 um more), which breaks the equal-unit string, and one whole unit moves the res wcs trip to about 78.3 C (-6.7 C); (3) the slopes differ too little between the crossings (2.82 and 2.91 mV/C at 105 C) to close the span: 0.08 C a unit of RT1, so 0.75 C would take about 9 units and move both trips by about 23 C. Open and listed with these figures (pending: crossings); a reference whose comparison does not rest on VBE1's absolute value is a change of the architecture |
 | R9 | no tail current, no decision | vld (XOR ahead of the latch) through ls_dn; FLAG and READY low until a calibration with every decision valid | a planted fault with the start-up disabled; trip fails a run whose READY never rises | the trip bench fails any run whose READY never rises or whose decisions after READY change back and forth (tests/test_trip_search.py; note 63). The planted start-up fault (witness_therm_cases, fault startup_pull_gate_off: MS5's gate drawn on vss) fails the row held_start_settle: the held-start bench releases the core from its zero-current state with the supply up (note 69); CI run of 2026-12-25 (ebfa970): faults 1 of 1 caught; the real circuit 311.8 / 332 / 172 us (row: at most 500), the faulted one stays off at typ and slow and starts by leakage after 1.4 ms at fast (1000 us, the run's length, at all three corners; note 69's runs); CI run of 6bfbd33: caught again, the real circuit 309.2 / 335.0 / 172.2 us |
 | R10 | the trip bisection overruns CI | DC prediction, then full runs in parallel to a 0.2 C bracket | CI wall time printed by .ci/run | CI run of 2026-12-25 (ebfa970): every corner's trip bracketed to 0.2 C in one round of two whole-circuit runs a setting, placed from a two-point DC prediction (notes 62, 71); CI took 18.2 minutes of wall time and 131.5 CPU-minutes, printed by .ci/run; the CI run of 6bfbd33 the same in one round (24.5 minutes, 178.5 CPU-minutes in all). make trip-full is not written yet (pending: trip-full) |
 | R11 | taps connected during calibration | one-hot en85, en105, both off during cal | startup bench (the controller's cal state), RTL bench | RTL bench: en85 and en105 one-hot and both 0 while cal = 1, checked every cycle; met |
@@ -33,8 +33,8 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71. CI run of 2026-12-25 (6bfbd33, bg_core drawn and its own configuration added, the core's HBTs as Nx=4 units, the kick bench's largest step 0.25 us): 24.5 min and 178.5 CPU-min, within 30 and 180 with little to spare; with the extracted core in every bench CI would not hold it (note 74) |
 | L8 | the 1.2 V current has no figure | the controller's kit cells in their own deck (trapezoidal, its own tolerances), replaying the cmp and vld of a whole-circuit run, plus the level shifters' low side from that run (note 44) | supply at typical (ivddl_na, ivddl_cells_na, ivddl_ls_na) | session run (make supply-logic, 2026-12-25, before the comparator's last change): 79.9 nA (cells 75.6, level shifters 4.3) against 50: unmet, pending (the clock input stage and buffer of the controller); the CI run prints the level shifters' share alone, 1.29 nA |
 | D1 | the untrimmed trip misses 6 C over mismatch | not built here: more Q1 and Q2 instances, M3, M4 and M6 as interleaved units, the 105 C mean re-centred (the plan's budget is now 2 C sigma, aim 1.5 C) | make trip-mismatch (50 samples, typical, Magic's full extraction, docs/trip-mismatch.md); the 10-sample rows trip_spread_85 / _105 in CI (signoff/witness_therm_full_core.toml) | make trip-mismatch of 2026-12-25 on Magic's full extraction (its own configuration, signoff/trip_mismatch/): 2.62 / 2.51 C sigma at the 85 / 105 C settings, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7): over the 2 C budget, as the review found; open (pending: trip-spread) |
-| D2 | the crossings' figures are stale; the held start never ran there | make crossings on the extracted core (reduced form), held start added with its row held_start_settle; R8 above | make crossings of 2026-12-25 (docs/crossings.md) | every bench ran at the three crossing corners. Met: tempco (VREF flat within 1.76 / 7.57 / 4.40 mV at fast 2.0 V / res bcs with hbt wcs / res wcs with hbt bcs), stability (61.4 / 64.1 / 76.6 deg at 125 C; at res wcs with hbt bcs it first failed to find its 125 C operating point, fixed by the schematic's selft = 0 in the reduction, design note 76), start-up (VREF settled in 184.8 / 237.9 / 363.4 us, calibration done at 1500.1 us), held start (178.8 / 154.0 / 427.0 us, row 500), kick (ripple 0.062 / 0.046 / 0.062 mV), offset (0.69 / 0.44 / 0.44 mV after trim), trip at fast 2.0 V (errors 0.89 / 0.56 C). Missed: the trip at the passives-against-HBTs crossings (R8) |
+| D2 | the crossings' figures are stale; the held start never ran there | make crossings on the extracted core (reduced form), held start added with its row held_start_settle; R8 above | make crossings of 2026-12-26 (docs/crossings.md) | every bench ran at the three crossing corners. Met: tempco (VREF flat within 1.76 / 7.57 / 4.40 mV at fast 2.0 V / res bcs with hbt wcs / res wcs with hbt bcs), stability (61.4 / 64.1 / 76.6 deg at 125 C; at res wcs with hbt bcs it first failed to find its 125 C operating point, mended by the schematic's selft = 0 in the reduction, design note 76), start-up (VREF settled in 184.8 / 237.8 / 363.0 us, calibration done at 1500.1 us), held start (178.8 / 154.0 / 426.6 us, row 500), kick (ripple 0.062 / 0.046 / 0.062 mV), offset (0.69 / 0.44 / 0.44 mV after trim), trip at fast 2.0 V (errors 0.83 / 0.62 C). Missed: the trip at the passives-against-HBTs crossings (R8) |
 | D3 | the trim's bias has not settled when the search tests its top bits (slow, cold) | not built here; the claims that said it settles (cells/comparator.spice, docs/controller.md) now give the review's figures | a bias-up bench at three corners and the offset search from the power-up ramp with a planted 14.5-step offset at slow (not built) | open (pending: trim-settling): one unit at 37%, 84%, 97.7% of its final current at the sign, bit 4 and bit 3 decisions at ss, 2.0 V, 0 C (the review's run) |
 | D4 | the 1.2 V current is over its limit and CI never measures it | not built here: a clock input stage that draws little crossing current on slow edges, the clock gated off the registers that hold still, a cells' deck robust enough for CI | the supply bench at typ in CI with the cells | open (pending: idd_logic): 79.9 nA where measured (make supply-logic, before the comparator's last change) |
 | D5 | the copies that must track the pair sit at the array's ends | not built here: the replica and balance sets split about the pair, the layout script printing each set's centroid offset | layout/bg_core.py | open (pending: copies-centroid); the README's Layout section now says where the sets are drawn |
-| D6 | every locked row still simulated the core's schematic | layout/reduce_extraction.py (`make reduced`): Magic's extraction with the dummies dropped, parallel units merged with m, couplings under 1 fF grounded on both sides, each string segment's units merged with their heads kept (rzspec summed), the schematic's selft = 0 carried; both models configurations name it in bg_core's `extracted` key; mismatch samples of the core run on Magic's full extraction (design note 76) | the reduction's rows reduction_vref and reduction_trip (tempco's DC walk on both netlists, signoff/witness_therm_full_core.toml); every row of both models configurations at three corners | @@CI@@ |
+| D6 | every locked row still simulated the core's schematic | layout/reduce_extraction.py (`make reduced`): Magic's extraction with the dummies dropped, the cut-off balance and replica sets merged with m (Q1's and Q2's units stay separate instances, each its own mismatch draw), couplings under 1 fF grounded on both sides, each string segment's units merged with their heads kept (rzspec summed), the schematic's selft = 0 carried; both models configurations name it in bg_core's `extracted` key; mismatch samples of the core run on Magic's full extraction (design note 76) | the reduction's rows reduction_vref and reduction_trip (tempco's DC walk on both netlists, signoff/witness_therm_full_core.toml); every row of both models configurations at three corners | CI run of 2026-12-26 (139e82e, 17.4 minutes, 123.0 CPU-minutes): every bench of both models configurations on the reduced extraction at three corners, every row met but those pending (idd_logic unmeasured in CI; logic_bench, flow rows and the model's goals not built); reduction_vref 0.0033 / 0.0033 / 0.0035 mV, reduction_trip 0.0002 / 0.0003 / 0.0005 C (limits 0.1 mV, 0.05 C); trips 85.344 / 86.584 / 85.653 C and 103.834 / 105.162 / 104.209 C. Three forms failed first (design note 76): the string merged without its heads (crossings 0.046 C off at fast), the HBTs with the kit's selft = 1 (stability at a crossing found no operating point at 125 C), Q1 and Q2 merged with m (a mismatch sample of comp_offset settled at VREF 0.887 V) |

@@ -9,15 +9,15 @@ the schematic (the review of the drawn core, finding D6).
 **Fix.** layout/reduce_extraction.py writes build/reduced/bg_core.spice (`make reduced`, part
 of `make build`), which both models configurations name in bg_core's `extracted` key:
 (d) the 16 dummies (every terminal on vss) dropped; (a) parallel units on the same nets with
-the same parameters merged into one instance with m, but for the HBTs, which stay separate
-instances (below: 'mismatch'); (b) the 793 couplings under 1 fF (105.7 fF) grounded on both
-sides; (c) the string's 103 series units merged into the four segments RD, RP, RT1 and RT2
-(RT3 is one unit), the 99 inner nodes' capacitance (73.7 fF) split in halves to the segments'
-ends; (e) the schematic's selft = 0 on every HBT (below: 'self-heating'). Each node keeps its
-capacitance (1,744.3 fF summed over nodes, a coupling at both ends; of it 11.7 fF lands on the
-string's end at vss). 95 devices (89 HBTs, M5a, five resistors) and 137 capacitors remain of
-Magic's 210 devices and 1,033 capacitors; signoff's match passes (netgen: circuits match
-uniquely).
+the same parameters merged into one instance with m (the balance sets 13 and 16, the replica
+sets 18 and 18), but for the pair's units, Q1 and Q2, which stay separate instances (below:
+'mismatch'); (b) the 793 couplings under 1 fF (105.7 fF) grounded on both sides; (c) the
+string's 103 series units merged into the four segments RD, RP, RT1 and RT2 (RT3 is one unit),
+the 99 inner nodes' capacitance (73.7 fF) split in halves to the segments' ends; (e) the
+schematic's selft = 0 on every HBT (below: 'self-heating'). Each node keeps its capacitance
+(1,744.3 fF summed over nodes, a coupling at both ends; of it 11.7 fF lands on the string's end
+at vss). 34 devices (28 HBTs, M5a, five resistors) and 137 capacitors remain of Magic's 210
+devices and 1,033 capacitors; signoff's match passes (netgen: circuits match uniquely).
 
 **Seen, the heads.** The first reduction merged each segment into one rhigh of the summed
 length, as the review proposed. Its own row (reduction bench: tempco's DC walk on the full and
@@ -49,22 +49,34 @@ drawn layout, and comp_offset draws its 10 samples of the whole circuit, core in
 three corners. The same sample's start-up on the same deck (plain ngspice): VREF 0.887 V with
 the HBTs merged, 1.018 V with them as separate instances, 1.006 V on Magic's full extraction
 (the last two differ by the resistors' draws: one merged segment draws otherwise than its
-units). **Fix.** The reduction keeps the HBTs as separate instances (`--separate npn13g2`);
-(a) then merges nothing in this cell, and stays in the script for cells whose parallel units
-draw no mismatch of their own. With it, comp_offset at fast over its 10 samples: 0.0625 to
-0.6875 mV (`signoff sim ... offset --corner fast`, 2026-12-25). Cost, one bench at one corner
-with 8 runs sharing the cores, 2026-12-25: supply at typ 261 s (0.11888 uA), kick at slow 157 s
-(ripple 0.0587 mV), start-up at fast 227 s (VREF settled in 177.5 us): about the schematic's
-(its own 89 HBTs are separate instances too; 226, 130 and 197 s in the review's runs).
+units). **Fix.** The pair's units, whose bases are VB, stay separate instances (`--separate-on vb`),
+each its own draw of emitter area. A first form kept every HBT separate: comp_offset at fast
+then read 0.0625 to 0.6875 mV over its 10 samples (`signoff sim ... offset --corner fast`,
+2026-12-25), but its CI run (commit 33d38cf) took 24.5 minutes and 178.1 of its 180 CPU-minutes:
+the offset bench at typ took about 210 s a mismatch sample with every HBT separate (its first
+7 samples), 80 with only Q1 and Q2 separate and 73 with all merged (`signoff sim ... offset
+--corner typ -j 1`, the three side by side, 2026-12-25; the start-up at typ 238, 217 and 206 s). The
+cut-off copies (the balance and replica sets) merge with m: their draw moves only their
+leakage, by 10% of a set where the drawn units average it to about 2.5%, which the comparator's
+residual does not see; the rows whose figure is the core's own mismatch run on Magic's full
+extraction.
 
 **What stays inexact.** The rows whose figure is the core's own mismatch run on Magic's full
 extraction, every unit its own draw: the trip_spread rows (signoff/witness_therm_full_core.toml,
 10 samples at typ, 234 CPU-seconds) and `make trip-mismatch`
 (signoff/trip_mismatch/witness_therm_trip_mismatch.toml); each merged string segment draws its
-resistor mismatch once. With ngspice's default gmin (1e-12 S, the whole-circuit benches) one
-instance with m = 16 would carry one device's gmin across its junctions where 16 instances
-carry 16 (a leakage device at 125 C and 1 V: 3.796 nA as m = 16, 3.841 nA as 16 instances); with
-the HBTs separate the reduced netlist carries the extraction's junctions one for one.
+resistor mismatch once. With ngspice's default gmin (1e-12 S, the whole-circuit benches) a
+merged set carries one device's gmin across its junctions where its separate units carry one
+each (a collector-substrate device at 125 C and 1 V: 3.796 nA as m = 16, 3.841 nA as 16
+instances): the simulator's conductance, not the kit's model, which the DC walks keep out with
+gmin 1e-15 S (design note 11). The whole-circuit benches keep ngspice's default, and it shows
+in the trip: the trip bench's DC prediction at typ (its two operating points at 83 and 87 C,
+the CI run of 139e82e) crosses at 85.544 C, and at 85.645 C with the same decks at gmin
+1e-15 S (plain ngspice, 2026-12-25), where tempco's walk puts the tap's crossing (85.645 C on
+Magic's full extraction); with every HBT merged (and selft = 1) the prediction read 85.686 C. So the trips of
+the whole-circuit benches carry about 0.1 C of the simulator's gmin, which depends on how many
+separate junctions the netlist holds (Magic's full extraction holds more than the reduced
+one); the reduction's rows, on the DC walk, do not see it.
 
 **Seen, self-heating.** `make crossings` on the reduced core (2026-12-25) failed one bench:
 stability at res wcs with hbt bcs, 125 C. Its 0 to 125 C walk converged, but the operating
