@@ -114,8 +114,8 @@ class Netlist:
         self.comments = comments
 
 
-def parse(text):
-    """Reads one .subckt; fails on anything it does not understand."""
+def joined_lines(text):
+    """The text's lines with each '+' continuation joined to the line before it."""
     lines = []
     for raw in text.splitlines():
         if raw.startswith("+"):
@@ -124,6 +124,12 @@ def parse(text):
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
+    return lines
+
+
+def parse(text):
+    """Reads one .subckt; fails on anything it does not understand."""
+    lines = joined_lines(text)
     name, ports, devices, caps, others, comments = None, [], [], [], [], []
     ended = False
     for number, line in enumerate(lines, 1):
@@ -207,13 +213,12 @@ def merge_parallel(net, log, separate=()):
         kept[d.model] += alone
         groups.setdefault(key, []).append(d)
     merged, notes = [], []
-    for key, group in groups.items():
-        model, nodes = key[0], key[1] if len(key) == 3 else ()
+    for group in groups.values():
         first = group[0]
         if len(group) > 1:
             m = sum(d.m for d in group)
             first.params["m"] = fmt(m)
-            notes.append(f"{len(group)} {model} on ({' '.join(nodes)}) -> {first.name} m={fmt(m)}")
+            notes.append(f"{len(group)} {first.model} on ({' '.join(first.nodes)}) -> {first.name} m={fmt(m)}")
         merged.append(first)
     log.append(f"(a) merged {len(net.devices)} devices into {len(merged)}"
                + "".join(f"; {n} {m} on {', '.join(separate)} kept as separate instances"
@@ -378,13 +383,8 @@ def sum_parallel_caps(net, ground, log):
 def schematic_settings(text, names):
     """{model: {name: value}} for each parameter in `names` that every instance of the model in
     the schematic's text sets to one value; instances that disagree fail."""
-    lines, found, counts = [], collections.defaultdict(dict), collections.Counter()
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    found, counts = collections.defaultdict(dict), collections.Counter()
+    for line in joined_lines(text):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue

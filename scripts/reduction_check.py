@@ -26,10 +26,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import trip_mismatch
+
 ROOT = Path(__file__).resolve().parent.parent
 CROSSINGS = ("v_tap85_zero_c", "v_tap105_zero_c")
 SUBCKT = re.compile(r"(?ims)^\.subckt\s+bg_core\b.*?^\.ends\b[^\n]*\n?")
-FIG = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class CheckError(Exception):
@@ -76,25 +77,14 @@ def read_walk(path):
 
 
 def read_figures(log, source):
-    """The two crossings from a tempco log; an error line or a missing crossing fails."""
-    found = {}
-    for line in log.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise CheckError(f"{source}: the run printed an error: {line.strip()}")
-        m = FIG.match(line)
-        if m and m.group(1) in CROSSINGS:
-            if m.group(1) in found:
-                raise CheckError(f"{source}: {m.group(1)} printed twice")
-            try:
-                found[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise CheckError(f"{source}: {m.group(1)} = {m.group(2)!r} is not a number") from None
-    for name in CROSSINGS:
-        if name not in found:
-            raise CheckError(f"{source}: no {name}")
-        if not 0 < found[name] < 125:
-            raise CheckError(f"{source}: {name} = {found[name]}: no crossing within 0 to 125 C")
-    return found
+    """The two crossings from a tempco log, read as make trip-mismatch reads them
+    (trip_mismatch.read_tempco): an error line, a figure missing, printed twice or not a
+    number, a crossing outside 0 to 125 C or a slope that is not positive fails."""
+    try:
+        figures = trip_mismatch.read_tempco(log, source)
+    except trip_mismatch.TripError as error:
+        raise CheckError(str(error)) from None
+    return {name: figures[name] for name in CROSSINGS}
 
 
 def compare(vref_full, vref_red, cross_full, cross_red):

@@ -32,7 +32,7 @@ def walk_lines(skip=None):
 
 def figures_text(c85="82.305", c105="102.285"):
     return (f"info: dc points 126\nvref_var_mv = 7.41\nv_tap85_zero_c = {c85}\n"
-            f"v_tap105_zero_c = {c105}\nv_tap85_slope_mv_c = 3.05\n")
+            f"v_tap105_zero_c = {c105}\nv_tap85_slope_mv_c = 3.05\nv_tap105_slope_mv_c = 2.87\n")
 
 
 # ---- swap_core -----------------------------------------------------------------------
