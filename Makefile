@@ -8,13 +8,16 @@
 #                docs/crossings.md
 #   make supply-logic  the 1.2 V current with the controller as kit cells (not in CI)
 #   make trip-mismatch the untrimmed trip over 50 mismatch samples (not in CI), docs/trip-mismatch.md
+#   make flow    the controller through the kit's stock OpenROAD flow (also a bench in CI), build/flow
+#   make datasheet-plots RUN="CI run of DATE, commit HASH"  the datasheet's plots (docs/figures/ds_*.png)
+#                from the run folders that the last `make check` left in build/signoff
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 T0 := $(shell date +%s)
 timed = echo "[make] $(1): $$(( $$(date +%s) - $(T0) )) s"
 
-.PHONY: check build ctrl layout reduced unit signoff pending trip crossings supply-logic trip-mismatch sim-% clean
+.PHONY: check build ctrl layout reduced unit signoff pending trip crossings supply-logic trip-mismatch sim-% clean flow datasheet-plots
 
 check: build unit pending signoff
 
@@ -76,8 +79,17 @@ supply-logic: build
 trip-mismatch: build
 	python3 scripts/trip_mismatch.py --samples 50 --jobs $(JOBS) --out build/trip-mismatch
 
+datasheet-plots:
+	@[ -n "$(RUN)" ] || { echo "make datasheet-plots RUN=\"CI run of DATE, commit HASH\": name the run whose folders are in build/signoff"; exit 2; }
+	python3 scripts/datasheet_plots.py --signoff build/signoff --run "$(RUN)" --out docs/figures
+
 sim-%: build
 	signoff sim signoff/witness_therm.toml $* --corner typ --out build/sim-$*
+
+# The controller through the kit's stock OpenROAD flow (not ORFS's lvs), its three figures
+# printed: scripts/flow.sh, design note 77. All output in build/flow.
+flow:
+	SIGNOFF_DIR= bash scripts/flow.sh
 
 clean:
 	rm -rf build

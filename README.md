@@ -42,9 +42,11 @@ models configurations simulates its extraction in a reduced form (layout/reduce_
 design note 76), with the other blocks, which are not drawn yet, as schematics: "extracted
 core" below. signoff's tables mark those rows "on the schematic", and its notes list the
 other blocks as "simulated from the SPICE netlist, with no layout extracted". Magic's full extraction is simulated in bg_core's own configuration, in the
-reduction's check and in the rows whose figure is the core's own mismatch. No model is built
-yet. Unmet and unmeasured rows stand in `signoff/pending`, which CI prints. Three figures are
-typ / slow / fast.
+reduction's check and in the rows whose figure is the core's own mismatch. "Model" is the
+real-number SystemVerilog model (model/wt_model.sv, docs/model.md) with its parameters fitted
+to block runs on that same netlist at the same corner and sample. Unmet and unmeasured rows
+stand in `signoff/pending`, which CI prints. Three figures are typ / slow / fast. The
+datasheet (docs/datasheet.md) gives the IP's pins, conditions and curves.
 
 | row (limit) | figure | run | source |
 |---|---|---|---|
@@ -74,7 +76,11 @@ typ / slow / fast.
 | idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change, on the core's schematic; not run in CI, whose bench prints the level shifters' share alone (1.28 nA) because the cells' deck still stops at some clock edges (pending, design note 44; design review D4) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
 | untrimmed trip over mismatch (plan's budget 2 C sigma since the review of the drawn core, D1) | OVER: 2.62 / 2.51 C sigma (85 / 105 C settings) over 50 samples, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7); outside 6 C: 1 of 50 samples at the 85 C setting (7), 3 at 105 C (6, 7, 15); the taps' crossing alone 2.60 / 2.48 C (pending: trip-spread); the 10-sample rows trip_spread_85 / _105 print the crossings' sigma, 3.16 / 3.01 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread (witness_therm_full_core), CI run | Magic's full extraction of the core |
-| model rows, logic_bench, flow rows | not built yet (pending) | - | - |
+| model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 85.473 and 103.937 C at typ, against the transistors' 85.344 and 103.834 C: 0.129 and 0.103 C apart, met | model (`signoff sim ... model`, 2026-12-26) against trip (CI run) | model; extracted core |
+| model_trip_mismatch, stretch (<= 8 C, 10 samples) | 4.885 / 6.258 C, worst of 10 samples (typ / slow) | model (`signoff sim`, 2026-12-26) | model |
+| model_core_trip, own row (<= 6 C) | 0.873 / 1.852 / 0.961 C: the model with an ideal comparator (trips 85.643 / 86.852 / 85.961 and 104.13 / 105.43 / 104.51 C); the planted circuit fault loop_m6_short (M6 drawn with L = 36 um) moves the tap gains by 11% and the trips to about 71 and 90 C: 15.2 / 14.0 / 14.8 C, caught | model_core (witness_therm_cases, `signoff sim`, 2026-12-26) | model |
+| logic_bench (0 failures) | 0 failures of 1,040,711 checks (20 calibrations around the model's comparator); the planted logic fault ctrl_keep_wrong_decision (a search bit kept on the wrong decision) gives 49,399, caught | ctrl_bench (`signoff sim`, 2026-12-26) | RTL with the model in Icarus |
+| flow_route, flow_setup, flow_hold (0 violations; >= 0 ns) | 0 routing violations; worst setup slack 29998.38 ns (slow Liberty alone), worst hold slack 0.0618 ns (fast Liberty alone), 5% derate, the flow's own extraction; ORFS's `make lvs` not run: as installed for ihp-sg13g2 it checks nothing (design note 77) | flow (`signoff sim`, 2026-12-26) | the controller routed by the kit's stock OpenROAD flow |
 
 At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-26, the
 extracted core, held start included) every bench ran and met its rows at fast, 125 C and
@@ -137,7 +143,9 @@ layout itself, drawn from the GDS.
 ## Set-up on a fresh machine
 
 The project needs the machine's ngspice 45, Icarus Verilog, Yosys, KLayout (with the kit's
-PCells), Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
+PCells), Magic and Netgen, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, the ihp-sg13g2
+platform), the IHP SG13G2 kit under `$PDK_ROOT`, Python with the packages of
+requirements.txt (pytest, numpy, scipy, matplotlib), and **`signoff`**, the
 project's sign-off tool. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the
 pending list, `signoff/pending`, which CI prints.
@@ -157,7 +165,9 @@ Outside CI: `make crossings` runs each block's shortest bench at the specificati
 crossings and writes docs/crossings.md; `make supply-logic` measures the 1.2 V current with
 the controller as kit cells (its deck is not yet robust enough for CI, design note 44);
 `make trip-mismatch` runs the untrimmed trip over 50 mismatch samples on Magic's full
-extraction of the core and writes docs/trip-mismatch.md (77 minutes on 8 cores on 2026-12-25).
+extraction of the core and writes docs/trip-mismatch.md (77 minutes on 8 cores on 2026-12-25);
+`make flow` runs the controller's flow alone (build/flow); `make datasheet-plots RUN="..."`
+draws the datasheet's plots from the run folders that `make check` left in build/signoff.
 
 ## Layout of the project
 
@@ -166,10 +176,12 @@ extraction of the core and writes docs/trip-mismatch.md (77 minutes on 8 cores o
 | `cells/` | one leaf block a file, hand-written SPICE with the kit's devices |
 | `layout/` | `bg_core.py`, the core's layout from the kit's KLayout PCells (`make layout`, build/gds/bg_core.gds), `bg_core_png.py`, its picture, and `reduce_extraction.py`, which writes Magic's extraction of it in the reduced form that the benches simulate (`make reduced`, build/reduced/bg_core.spice; design note 76) |
 | `top/wt_analog.spice` | the blocks wired; `top/wt_ctrl_cosim.spice`: the controller's RTL in ngspice (d_cosim, Icarus) behind kit buffers |
-| `rtl/wt_ctrl.sv` | the controller |
+| `rtl/wt_ctrl.sv` | the controller; `rtl/wt_ctrl.sdc` its constraints for the flow |
+| `model/` | `wt_model.sv`, the real-number model (the analog blocks' equations and the controller's RTL); `extract.py`, the bench that fits its parameters to block runs and runs it in Icarus (`tb_model.sv`) |
+| `flow/` | the controller's settings for the kit's stock OpenROAD flow (`scripts/flow.sh`, `make flow`) and its slack report |
 | `benches/` | ngspice decks and Icarus benches of the sign-off |
 | `scripts/` | command benches (trip search, offset search), post-processing, the controller's build (synthesis, conversion to SPICE) |
 | `signoff/` | the configuration (every bench on bg_core's reduced extraction), bg_core's own (kind analog: DRC, LVS, Magic's full extraction), the locked limits' copy, the project's own case rows (kickback, planted offset, SEL change, held start), the rows on the full extraction (`witness_therm_full_core.toml`: the reduction's check and the trip spread's mismatch samples), the pending list; `signoff/crossings/`, `signoff/supply_logic/` and `signoff/trip_mismatch/` hold the configurations of `make crossings`, `make supply-logic` and `make trip-mismatch`, which CI does not run |
-| `tests/` | unit tests of the measurement code and the RTL |
-| `docs/` | design notes, the review table, `docs/notes/` for design failures met and fixed |
+| `tests/` | unit tests of the measurement code, the model and the RTL; `tests/faults/` the planted faults |
+| `docs/` | the datasheet (`datasheet.md`, its plots in `figures/` from `scripts/datasheet_plots.py`), the model (`model.md`), design notes, the review table, `docs/notes/` for design failures met and fixed |
 | `doc/design_review.rst` | cases of the second design review |

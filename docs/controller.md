@@ -84,7 +84,59 @@ a SEL pulse, and in a periodic recalibration; a missing vld in a trip decision, 
 search and in a periodic recalibration; reset asserted while clk_cmp is high; the periodic
 recalibration seen after 16364 cycles from the bench's start of waiting, READY and FLAG held
 through it; a comparator that never decides (READY stays 0 for 100 cycles).
-No figure here comes from a transistor run of the cells; no timing (STA) has been run.
+No figure here comes from a transistor run of the cells. Timing: the stock OpenROAD flow
+(scripts/flow.sh, bench flow, design note 77) routes the controller and times it at the
+kit's slow and fast Liberty with a 5% derate.
+
+## Sign-off bench around the model (benches/ctrl_bench.sv, row logic_bench)
+ctrl_bench runs the controller's RTL with the model's analog part (model/wt_model.sv,
+wt_analog_model) in Icarus, in mV and C. Ten instances of the model run side by side, each
+with its own offset, trim step, step TC, taps and noise, all at the bench's temperature; the
+cmp and vld of one of them reach the controller through an interposer that can drop vld
+for chosen decisions, and the instance is switched only while reset is held. The bench
+runs as `bash scripts/icarus_bench.sh ctrl_bench failures` (bench ctrl_bench; the row
+logic_bench: failures at most 0).
+
+Checks, in three layers:
+1. The cycle table above, kept by the bench at every falling edge from RST_N, SEL and the
+   cmp and vld it gave: cal, en85, en105, READY and FLAG after each edge; one clk_cmp
+   pulse in each search and trip cycle and none in the others; the trim cleared in cycles
+   0 to 4 and equal to the reference code from cycle 10 on. At every output change: no
+   unknown output, never both taps on, no tap while cal = 1, no FLAG without READY,
+   clk_cmp only while clk is high.
+2. The model's equations, recomputed in the bench: each calibration's code and sign equal
+   a linear scan for the code that leaves the smallest residual (half unit included) at the
+   search's temperature; the residual within half a step plus 0.01 mV where the offset is in
+   range, code 31 with the right sign beyond it; at every trip decision the comparator's
+   input is the selected tap's v(tap) - VREF; every noiseless decision equals the sign of
+   the bench's own sum; the trip's crossing solved by bisection, FLAG checked 0.5 C either
+   side of it and on a ramp of 0.1 C a decision across it, up and down.
+3. Directed scenarios: power-up (READY at the 15th falling edge after RST_N rises, FLAG
+   low until then); offsets and steps +7.3 mV at 1.12 mV, -11.6 at 1.27, +45.0 at 1.20 and
+   -38.5 at 1.05 (beyond the ends: code 31), +31.3 at 1.00 (code 31 in range), -30.9 at 1.00
+   (code 30), +0.4 at 1.00 (code 0); a missing vld in the sign decision, in a search bit, in
+   a trip decision and in a periodic recalibration (the calibration restarts, READY and FLAG
+   low for 12 edges, READY back at the 13th); a comparator that never decides for 60
+   cycles; reset asserted while the comparator evaluates in the search (everything safe
+   within 50 ns, then a clean calibration); SEL changed while running, in the search, in the
+   last search cycle and in a periodic recalibration; trips at both settings with taps
+   placed near 85 and 105 C (crossings 85.036 and 105.049 C, code -6) and with the model's
+   default taps (62.884 and 72.332 C, code +3); three periodic recalibrations with READY and
+   FLAG held, one after a move from 40 to 120 C with STEP_TC 0.002/K, which moves the code
+   from 19 to 16; 200 uV rms of noise (code within one of the reference, FLAG checked 1 C
+   either side of the crossing).
+
+Run (Icarus 13, `signoff sim signoff/witness_therm.toml ctrl_bench`, 2026-12-26): checks =
+1,040,711 (most of them the five properties at every output change), calibrations = 20,
+unknown_outputs = 0, READY 1470 us after RST_N rose, failures = 0; 7 s.
+
+Planted fault (tests/faults/ctrl_keep_wrong_decision.patch, the [[fault]]
+ctrl_keep_wrong_decision, fails spec:logic_bench): the search bit's test written
+`cmp != trs`, so the search keeps the bits that overshoot; an offset of +7.3 mV at a 1.12 mV
+step then gives code 31 where 6 belongs. ctrl_bench catches it (failures = 49,399 in its
+run of 2026-12-26), and so does tests/rtl/tb_wt_ctrl.sv (49,257); tests/test_ctrl_bench.py
+runs the clean bench and the patched copy. The bench runs no transistor level and no
+timing.
 
 ## 1.2 V current (supply bench, scripts/supply_bench.py)
 The controller's current on the 1.2 V rail comes from its kit cells as transistors, in a
