@@ -18,8 +18,7 @@ Block runs:
   comparator  scripts/offset_search.py's circuit (the comparator behind its tap multiplexer,
               biased by the bandgap, the tap behind the string's resistance) at TM_C: its
               start-up run, then in one ngspice run the raw threshold (code 0) to
-              RAW_RES_MV and the threshold at code STEP_CODE with trs = 0 to STEP_RES_MV
-              (in mismatch samples to SAMPLE_RES_MV);
+              RAW_RES_MV and the threshold at code STEP_CODE with trs = 0 to STEP_RES_MV;
               the offset is minus the raw threshold, the step the threshold's move over
               STEP_CODE. At the typical corner without mismatch also at 0 C (STEP_CHECK_C):
               the step's temperature coefficient is then the one measured between the two.
@@ -73,10 +72,6 @@ STEP_CODE = 16           # the step's threshold at code 16 (trs = 0: -16 steps),
 STEP_WINDOW = (12.0, 28.0)    # its threshold first searched this far above the raw one
 STEP_SPAN = (-8.0, 64.0)      # (a step of 0.75 to 1.75 mV), widened up to this...
 STEP_RES_MV = 1.0        # ...and bracketed to 1 mV: the step to 0.06 mV
-# In the mismatch samples both coarser, 1 and 2 mV (the step to 0.125 mV): there the
-# comparator's share of the model's trip is its residual after the trim, within half a
-# step (0.2 C), and each decision is some 6 s of one core (design note 78).
-SAMPLE_RES_MV = (1.0, 2.0)
 WINDOW_C = 3.0           # the model's sweep: the fitted equations' crossing +- 3 C
 GRID = 126               # the core's DC walk: 0 to 125 C in 1 C steps
 SETTINGS = (85.0, 105.0)
@@ -448,8 +443,7 @@ def main(argv=None):
         if core_only:
             p.update(VOS_MV=0.0, STEP_MV=IDEAL_STEP_MV, STEP_TC=0.0)
         else:
-            res = (RAW_RES_MV, STEP_RES_MV) if nominal else SAMPLE_RES_MV
-            vos, step, ndec = run_comparator(workdir, header_text, netlist, vdd, TM_C, "tm", res)
+            vos, step, ndec = run_comparator(workdir, header_text, netlist, vdd, TM_C, "tm")
             p.update(VOS_MV=vos, STEP_MV=step,
                      STEP_TC=step_tc(core["t"], core["i_trim"], core["i_cmp"]))
             if nominal:

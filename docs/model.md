@@ -47,9 +47,7 @@ Each run includes the corner's models with the sample's seed ($SIGNOFF_HEADER) a
   settings: the raw threshold at code 0 and the threshold at code 16 with trs = 0 (bank B),
   each a bisection of single decisions from the settled operating point (offset_search's own
   decision deck and replay). VOS_MV is minus the raw threshold; STEP_MV the threshold's move
-  over 16 codes. Brackets 0.25 and 1 mV without mismatch (about 15 decisions), 1 and 2 mV in a
-  mismatch sample (about 11; there the comparator's share of the trip is its residual after
-  the trim, within half a step: 0.2 C).
+  over 16 codes. Brackets 0.25 and 1 mV (the step to 0.06 mV), about 15 decisions.
 - STEP_TC: at typical without mismatch, measured: the comparator runs again at 0 C and
   STEP_TC is the line through the two steps. Elsewhere it follows the bias currents: the step
   is the trim unit's current over the input pair's transconductance, and in weak inversion

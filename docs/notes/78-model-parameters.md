@@ -25,14 +25,16 @@ and runs model/wt_model.sv in Icarus (docs/model.md).
   tests): a NaN current in step_tc (`np.any(i <= 0)` is false for NaN) and a NaN temperature
   in the core's walk (`nan > 1e-6` is false). Both now fail.
 
-**Cost.** One run of the full bench at typ without mismatch: about 3.5 minutes of one core
-(core walk 10 s, comparator at 95 C 15 decisions of some 7 s each under CI-like load, at 0 C
-again, noise 24 s; Icarus under a second). A mismatch sample: about 1.5 minutes (10 to 12
-decisions at the coarser brackets). `signoff sim ... model --corner typ` (nominal and 10
-samples, -j 5) took 5.2 minutes of wall time and 20.5 CPU-minutes with the first brackets
-(0.25 and 1 mV in every run); `--corner slow -j 8` with the samples' brackets 2.7 minutes
-and 15.7 CPU-minutes (11 runs). CI runs the typical run and 30 samples: some 45
-CPU-minutes. model_core: about 20 s a corner.
+**Cost.** The comparator's decisions are nearly all of it: some 7 s of one core each
+under CI's load. In the CI run of 8f4a964 (2026-12-26) the run at typ without mismatch took
+169 s (core walk 9 s, start-up run 4 s, 13 decisions 87 s, then the step at 0 C and the
+noise), a mismatch sample 83 to 85 s with the brackets that run used in the samples (1 and
+2 mV, 10 decisions). signoff runs a row's mismatch samples at the typical corner unless
+the row names its corners (model_trip_mismatch names none), so the bench runs 11 times in CI, and the whole CI run took 141.9 CPU-minutes. With
+that headroom the samples now take the same brackets as the run without mismatch (0.25 and
+1 mV, about 15 decisions): `signoff sim ... model --corner typ` (nominal and 10 samples,
+-j 5) took 5.2 minutes of wall time and 20.5 CPU-minutes so. model_core: about 20 s a
+corner.
 
 **Left.** The comparator's offset is held over temperature in the model (measured at 95 C;
 at typical 0 C gave the same -0.125 mV), and bank A's step is taken equal to bank B's.
