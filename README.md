@@ -36,7 +36,7 @@ kick_ripple and kick_shift, limit 0.5 mV).
 
 Every figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-26 (8
-cores, commit 139e82e); its `signoff run` prints every row (tables in
+cores, commit 1c6b385: 20.9 minutes, 154.8 CPU-minutes); its `signoff run` prints every row (tables in
 build/signoff/NAME/spec/table.md). bg_core is drawn (see Layout), and every bench of the
 models configurations simulates its extraction in a reduced form (layout/reduce_extraction.py,
 design note 76), with the other blocks, which are not drawn yet, as schematics: "extracted
@@ -46,7 +46,8 @@ reduction's check and in the rows whose figure is the core's own mismatch. "Mode
 real-number SystemVerilog model (model/wt_model.sv, docs/model.md) with its parameters fitted
 to block runs on that same netlist at the same corner and sample. Unmet and unmeasured rows
 stand in `signoff/pending`, which CI prints. Three figures are typ / slow / fast. The
-datasheet (docs/datasheet.md) gives the IP's pins, conditions and curves.
+datasheet, [docs/datasheet.md](docs/datasheet.md), gives the IP's pins, conditions, a results
+table for each netlist source and the curves.
 
 | row (limit) | figure | run | source |
 |---|---|---|---|
@@ -76,11 +77,11 @@ datasheet (docs/datasheet.md) gives the IP's pins, conditions and curves.
 | idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change, on the core's schematic; not run in CI, whose bench prints the level shifters' share alone (1.28 nA) because the cells' deck still stops at some clock edges (pending, design note 44; design review D4) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
 | untrimmed trip over mismatch (plan's budget 2 C sigma since the review of the drawn core, D1) | OVER: 2.62 / 2.51 C sigma (85 / 105 C settings) over 50 samples, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7); outside 6 C: 1 of 50 samples at the 85 C setting (7), 3 at 105 C (6, 7, 15); the taps' crossing alone 2.60 / 2.48 C (pending: trip-spread); the 10-sample rows trip_spread_85 / _105 print the crossings' sigma, 3.16 / 3.01 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread (witness_therm_full_core), CI run | Magic's full extraction of the core |
-| model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 85.473 and 103.937 C at typ, against the transistors' 85.344 and 103.834 C: 0.129 and 0.103 C apart, met | model (`signoff sim ... model`, 2026-12-26) against trip (CI run) | model; extracted core |
-| model_trip_mismatch, stretch (<= 8 C, 10 samples) | 4.885 / 6.258 C, worst of 10 samples (typ / slow) | model (`signoff sim`, 2026-12-26) | model |
-| model_core_trip, own row (<= 6 C) | 0.873 / 1.852 / 0.961 C: the model with an ideal comparator (trips 85.643 / 86.852 / 85.961 and 104.13 / 105.43 / 104.51 C); the planted circuit fault loop_m6_short (M6 drawn with L = 36 um) moves the tap gains by 11% and the trips to about 71 and 90 C: 15.2 / 14.0 / 14.8 C, caught | model_core (witness_therm_cases, `signoff sim`, 2026-12-26) | model |
-| logic_bench (0 failures) | 0 failures of 1,040,711 checks (20 calibrations around the model's comparator); the planted logic fault ctrl_keep_wrong_decision (a search bit kept on the wrong decision) gives 49,399, caught | ctrl_bench (`signoff sim`, 2026-12-26) | RTL with the model in Icarus |
-| flow_route, flow_setup, flow_hold (0 violations; >= 0 ns) | 0 routing violations; worst setup slack 29998.38 ns (slow Liberty alone), worst hold slack 0.0618 ns (fast Liberty alone), 5% derate, the flow's own extraction; ORFS's `make lvs` not run: as installed for ihp-sg13g2 it checks nothing (design note 77) | flow (`signoff sim`, 2026-12-26) | the controller routed by the kit's stock OpenROAD flow |
+| model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 85.473 and 103.937 C at typ, against the transistors' 85.344 and 103.834 C: 0.129 and 0.103 C apart, met | model and trip, typ, CI run (the same at slow and fast within 0.14 C: docs/model.md) | model; extracted core |
+| model_trip_mismatch, stretch (<= 8 C, 10 samples at typ) | 4.885 C, worst of 10 samples (sample 8; 0.72 C the best); calibrated at 0 C and decided at the 105 C setting the trip moves by -0.91 to +0.59 C over the samples, and the periodic recalibration restores FLAG in each | model, CI run | model |
+| model_core_trip, own row (<= 6 C) | 0.873 / 1.852 / 0.961 C: the model with an ideal comparator (trips 85.643 / 86.852 / 85.961 and 104.13 / 105.43 / 104.51 C); the planted circuit fault loop_m6_short (M6 drawn with L = 36 um) moves the tap gains by 11% and the trips to about 71 and 90 C: 15.2 / 14.0 / 14.8 C, caught | model_core (witness_therm_cases), CI run; the fault's figures from `signoff sim` with the patch applied to a copy, 2026-12-26 | model |
+| logic_bench (0 failures) | 0 failures of 1,040,711 checks (20 calibrations around the model's comparator); the planted logic fault ctrl_keep_wrong_decision (a search bit kept on the wrong decision) gives 49,399, caught | ctrl_bench, CI run (the fault's figure from its own run, 2026-12-26) | RTL with the model in Icarus |
+| flow_route, flow_setup, flow_hold (0 violations; >= 0 ns) | 0 routing violations; worst setup slack 29998.38 ns (slow Liberty alone), worst hold slack 0.0618 ns (fast Liberty alone), 5% derate, the flow's own extraction; ORFS's `make lvs` not run: as installed for ihp-sg13g2 it checks nothing (design note 77) | flow, CI run | the controller routed by the kit's stock OpenROAD flow |
 
 At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-26, the
 extracted core, held start included) every bench ran and met its rows at fast, 125 C and
@@ -93,11 +94,13 @@ so no centring holds both within 6 C (design review R8 in docs/review.md: the an
 the attempts). The miss is pending. The held start settled within 427 us at every crossing
 (row 500 us).
 
-CI's wall time in the CI run was 17.4 minutes on 8 cores, and the CPU time of all that ran
-123.0 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
-of 30 minutes and the 180 CPU-minutes a 2-core machine allows (with every HBT of the reduced
-core a separate instance, the run of 33d38cf took 24.5 and 178.1: design note 76). Where the
-time goes: design notes 71, 74 and 76.
+CI's wall time in the CI run was 20.9 minutes on 8 cores, and the CPU time of all that ran
+154.8 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
+of 30 minutes and the 180 CPU-minutes a 2-core machine allows; the model's bench (11 runs,
+most of it the comparator's decisions) and the flow added some 32 CPU-minutes to the 123.0
+of the run of 139e82e (with every HBT of the reduced core a separate instance, the run of
+33d38cf took 24.5 and 178.1: design note 76). Where the time goes: design notes 71, 74, 76
+and 78.
 
 ## Layout
 

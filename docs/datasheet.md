@@ -46,7 +46,7 @@ passives' corners against the HBT's) are run by `make crossings` (docs/crossings
 
 ## Results: extracted core
 
-CI run: `.ci/run` on a clean clone, 2026-12-26, commit 8f4a964 (figures at typ / min / max
+CI run: `.ci/run` on a clean clone, 2026-12-26, commit 1c6b385 (figures at typ / min / max
 over the three corners; a row at one corner has one figure).
 
 | row | typ | min | max | limit | status | bench |
@@ -99,7 +99,7 @@ HBTs and whole string units (the cells have not changed since but for comments).
 ## Results: model
 
 The real-number model (model/wt_model.sv, docs/model.md), its parameters fitted to block
-runs on the extracted core at each corner and sample. Typ: CI run of 8f4a964 (2026-12-26);
+runs on the extracted core at each corner and sample. Typ: CI run of 1c6b385 (2026-12-26);
 slow and fast (outside CI, whose model rows are at typ): `signoff sim signoff/witness_therm.toml
 model --corner C --samples 0`, 2026-12-26, at commit 5ffc241. Trip errors are against the
 setting; agreement against the transistors' trip bench at the same corner.
@@ -109,7 +109,7 @@ setting; agreement against the transistors' trip bench at the same corner.
 | trip, 85 C setting (model_trip85_typ at typ) | 85.473 C | 85.473 C | 86.672 C | - | printed | model |
 | trip, 105 C setting (model_trip105_typ at typ) | 103.937 C | 103.937 C | 105.231 C | - | printed | model |
 | model against transistors (goals model_agreement_85_c, _105_c at typ) | 0.129 / 0.103 C | 0.069 C | 0.138 C | 1 C | met | model, trip |
-| worse trip error over 10 mismatch samples (model_trip_mismatch) | 4.865 C | | | 8 C (stretch) | met | model |
+| worse trip error over 10 mismatch samples (model_trip_mismatch) | 4.885 C | | | 8 C (stretch) | met | model |
 | trip error with an ideal comparator (model_core_trip, own row) | 0.873 C | 0.873 C | 1.852 C | 6 C | met | model_core |
 
 ## Controller

@@ -79,24 +79,24 @@ model_core_trip), and the planted circuit fault loop_m6_short (M6 drawn with L =
 fail it.
 
 ## Results
-Source: the model, its parameters from the extracted core (reduced) with the other blocks'
-schematics. Runs: `signoff sim signoff/witness_therm.toml model` at typ, slow (2026-12-26,
-working tree before the CI run) and `signoff sim signoff/witness_therm_cases.toml model_core`
-at the three corners (2026-12-26).
+Source: the model, its parameters fitted to block runs on the extracted core (reduced) with
+the other blocks' schematics. Runs: the CI run of 2026-12-26 (commit 1c6b385) for typ, the
+mismatch samples and model_core; `signoff sim signoff/witness_therm.toml model --corner C
+--samples 0` (2026-12-26, commit 5ffc241) for slow and fast, where CI runs no model row.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| trip, 85 C setting (model) | 85.473 C | 86.672 C | |
-| trip, 105 C setting (model) | 103.937 C | 105.231 C | |
-| trip, transistors (trip bench, CI run of 139e82e) | 85.344 / 103.834 C | 86.584 / 105.162 C | 85.653 / 104.209 C |
-| model against transistors (goals model_agreement_85_c, _105_c: within 1 C) | 0.129 / 0.103 C | 0.088 / 0.069 C | |
-| the taps' DC crossings (core run) | 85.645 / 104.12 C | | |
-| model_core: trips with an ideal comparator | 85.643 / 104.13 C | 86.852 / 105.43 C | 85.961 / 104.51 C |
-| v(tap) - VREF fit, largest error over 0 to 125 C (85 / 105 C taps) | 91.7 / 77.5 uV (under 30 uV from 85 to 115 C) | | |
-| VOS_MV, STEP_MV at 95 C; step at 0 C | -0.125, 1.344 mV; 0.844 mV | | |
-| noise (estimate), band of an unsteady FLAG | 216 uV rms; 0.58 / 0.67 C | | |
-| worse trip error over 10 mismatch samples (stretch row model_trip_mismatch, 8 C) | 4.885 C (sample 8) | 6.258 C (sample 8) | |
-| calibrated at 0 C, the 105 C trip moves by (10 samples) | -0.91 to +0.59 C; recalibration restores FLAG in every sample | | |
+| trip, 85 C / 105 C setting (model) | 85.473 / 103.937 C | 86.672 / 105.231 C | 85.791 / 104.316 C |
+| trip, transistors (trip bench, CI run) | 85.344 / 103.834 C | 86.584 / 105.162 C | 85.653 / 104.209 C |
+| model against transistors (goals model_agreement_85_c, _105_c at typ: within 1 C) | 0.129 / 0.103 C | 0.088 / 0.069 C | 0.138 / 0.107 C |
+| the taps' DC crossings (core run) | 85.645 / 104.12 C | 86.852 / 105.42 C | 85.961 / 104.50 C |
+| model_core: trips with an ideal comparator; error (own row, 6 C) | 85.643 / 104.127 C; 0.873 C | 86.852 / 105.431 C; 1.852 C | 85.961 / 104.506 C; 0.961 C |
+| v(tap) - VREF fit, largest error over 0 to 125 C (85 / 105 C taps) | 91.7 / 77.5 uV | 107.6 / 91.3 uV | 101.0 / 85.6 uV |
+| VOS_MV, STEP_MV at 95 C | -0.125, 1.344 mV | -0.125, 1.406 mV | -0.125, 1.344 mV |
+| step at 0 C (measured; the bias currents' law) | 0.844 mV (0.994) | | |
+| noise (estimate), band of an unsteady FLAG (85 / 105 C) | 216 uV rms; 0.58 / 0.67 C | 214 uV rms; 0.58 / 0.67 C | 220 uV rms; 0.58 / 0.67 C |
+| worse trip error over 10 mismatch samples (stretch row model_trip_mismatch, 8 C) | 4.885 C (sample 8; 0.72 C the best) | | |
+| calibrated at 0 C, the 105 C trip moves by (10 samples) | -0.907 to +0.587 C; recal_restores = 1 in every sample | | |
 
 The model's trips lie 0.17 to 0.19 C below the ideal comparator's: the residual after the
 trim with its half unit (VOS -0.125 mV at a 1.29 mV step at 85 C leaves code 0, trs = 1, and

@@ -54,7 +54,7 @@ wire). The 5% derate is also in the SDC, so the flow repairs with it.
 
 **Figures** (`signoff sim signoff/witness_therm.toml flow --corner typ --out /tmp/flowsim`,
 2026-12-26, working tree on commit cb82644; OpenROAD 26Q2, Yosys 0.69; the same numbers in an
-earlier run of `scripts/flow.sh`):
+earlier run of `scripts/flow.sh` and in the CI run of 1c6b385):
 
 | figure | value | worst path |
 |---|---|---|
