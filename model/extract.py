@@ -273,48 +273,36 @@ def run_core(workdir, header, netlist):
     return read_core(Path(workdir) / "model_core.txt")
 
 
-def comparator_deck(header, netlist, vdd, nodeset, attempts, res=(RAW_RES_MV, STEP_RES_MV)):
-    """The offset bench's search run, reduced to two thresholds: the raw one (code 0) and
-    the one at code STEP_CODE with trs = 0, bracketed to res (mV, the two in turn)."""
+def comparator_deck(header, netlist, vdd, nodeset, attempts):
+    """The offset bench's search run, reduced to two thresholds: the raw one (code 0),
+    bracketed to RAW_RES_MV, and the one at code STEP_CODE with trs = 0, to STEP_RES_MV."""
     n = len(attempts)
     g = osr.g
-    lines = osr.circuit_lines(header, netlist)
-    lines += ["* operating point of the settled bench (from its start-up run)", nodeset,
-              osr.bandgap_ic(nodeset), ".nodeset v(out)=0 v(outb)={vdd}", ".control",
-              "save v(out) v(outb) v(vld) v(vb) v(inp) v(inn)"]
-    lines += ["let %s = 0" % v for v in osr.STATE]
-    lines += ["let planted = 0",
-              "compose abstols values %s" % " ".join(g(a[0]) for a in attempts),
-              "compose chgtols values %s" % " ".join(g(a[1]) for a in attempts),
-              "compose tmaxs values %s" % " ".join(g(a[2]) for a in attempts)]
     fixed = ["let trs = 0", "let calb = 0", "let cal = 0", "let en85 = 1"]
-    text = "\n".join(lines) + "\n"
-    text += osr.search_loop(vdd, "raw", g(-RAW_START_MV), g(RAW_START_MV), res[0],
+    text = osr.search_run_head(header, netlist, nodeset, attempts)
+    text += osr.search_loop(vdd, "raw", g(-RAW_START_MV), g(RAW_START_MV), RAW_RES_MV,
                             g(-RAW_SPAN_MV), g(RAW_SPAN_MV), ["let code = 0"] + fixed, n)
     text += "let thr = 0.5 * (lo_raw + hi_raw)\n"
     text += osr.search_loop(vdd, "stp", "thr + %s" % g(STEP_WINDOW[0]),
-                            "thr + %s" % g(STEP_WINDOW[1]), res[1],
+                            "thr + %s" % g(STEP_WINDOW[1]), STEP_RES_MV,
                             "thr + %s" % g(STEP_SPAN[0]), "thr + %s" % g(STEP_SPAN[1]),
                             ["let code = %d" % STEP_CODE] + fixed, n)
     return text + 'echo "model_comparator_done = 1"\nquit 0\n.endc\n.end\n'
 
 
-def replay_comparator(rp, res=(RAW_RES_MV, STEP_RES_MV)):
+def replay_comparator(rp):
     """The two thresholds in the order of comparator_deck, over a Replay; returns the
     signed offsets (mV) at code 0 and at STEP_CODE."""
     th_raw, _, _ = osr.search_threshold(lambda v: rp.decide(v), -RAW_START_MV, RAW_START_MV,
-                                        res[0], -RAW_SPAN_MV, RAW_SPAN_MV)
+                                        RAW_RES_MV, -RAW_SPAN_MV, RAW_SPAN_MV)
     th_c, _, _ = osr.search_threshold(lambda v: rp.decide(v, code=STEP_CODE, trs=0),
                                       th_raw + STEP_WINDOW[0], th_raw + STEP_WINDOW[1],
-                                      res[1],
-                                      th_raw + STEP_SPAN[0], th_raw + STEP_SPAN[1])
+                                      STEP_RES_MV, th_raw + STEP_SPAN[0], th_raw + STEP_SPAN[1])
     return -th_raw, -th_c
 
 
-def run_comparator(workdir, header_text, netlist, vdd, temp_c, tag,
-                   res=(RAW_RES_MV, STEP_RES_MV)):
-    """Offset and step (mV) of the comparator at temp_c, its two thresholds bracketed to
-    res (mV); also the number of decisions."""
+def run_comparator(workdir, header_text, netlist, vdd, temp_c, tag):
+    """Offset and step (mV) of the comparator at temp_c, and the number of decisions."""
     sub = Path(workdir) / ("comparator_%s" % tag)
     sub.mkdir(exist_ok=True)
     hdr = sub / "header.spice"
@@ -322,11 +310,10 @@ def run_comparator(workdir, header_text, netlist, vdd, temp_c, tag,
     try:
         nodeset, vb, mm = osr.settle(str(hdr), netlist, str(sub), False)
         rc, text = osr.run_ngspice(str(sub), comparator_deck(
-            str(hdr), netlist, vdd, nodeset, osr.attempts_for(hdr.read_text()), res),
-            "search")
+            str(hdr), netlist, vdd, nodeset, osr.attempts_for(hdr.read_text())), "search")
         failed = re.search(r"^offset_failed: (.*)$", text, re.M)
         rp = osr.Replay(osr.parse_records(text), vdd, mm, vb)
-        raw, at_code = replay_comparator(rp, res)
+        raw, at_code = replay_comparator(rp)
         rp.finish()
     except osr.BenchError as e:
         raise ModelError("comparator at %.1f C: %s" % (temp_c, e))

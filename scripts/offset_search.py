@@ -436,12 +436,10 @@ STATE = ("ndec", "vd", "code", "trs", "calb", "cal", "en85", "plant", "planted",
     "%s_%s" % (p, n) for p in ("lo", "hi") for n in ("raw", "stp", "res"))
 
 
-def search_deck(header, netlist, vdd, nodeset, planted_steps=None, attempts=ATTEMPTS):
-    """The search run: the circuit with the start-up run's operating point, and the
-    whole search in the control language (one record line a decision). attempts: the
-    integration settings (attempts_for the header)."""
-    planted = planted_steps is not None
-    n = len(attempts)
+def search_run_head(header, netlist, nodeset, attempts, planted=False):
+    """The head of a run of decisions: the circuit with the start-up run's operating
+    point, and the control block's state and integration settings (attempts), up to the
+    first decision. Shared by search_deck and the model's comparator run."""
     lines = circuit_lines(header, netlist, settle=False, planted=planted)
     lines += ["* operating point of the settled bench (from its start-up run)", nodeset,
               bandgap_ic(nodeset),
@@ -457,8 +455,17 @@ def search_deck(header, netlist, vdd, nodeset, planted_steps=None, attempts=ATTE
         "compose chgtols values %s" % " ".join(g(a[1]) for a in attempts),
         "compose tmaxs values %s" % " ".join(g(a[2]) for a in attempts),
     ]
+    return "\n".join(lines) + "\n"
+
+
+def search_deck(header, netlist, vdd, nodeset, planted_steps=None, attempts=ATTEMPTS):
+    """The search run: the circuit with the start-up run's operating point, and the
+    whole search in the control language (one record line a decision). attempts: the
+    integration settings (attempts_for the header)."""
+    planted = planted_steps is not None
+    n = len(attempts)
     zero = ["let code = 0", "let trs = 0", "let calb = 0", "let cal = 0", "let en85 = 1"]
-    text = "\n".join(lines) + "\n"
+    text = search_run_head(header, netlist, nodeset, attempts, planted)
     text += search_loop(vdd, "raw", g(-RAW_START_MV), g(RAW_START_MV), RAW_RES_MV,
                         g(-RAW_SPAN_MV), g(RAW_SPAN_MV), zero, n)
     text += "let thr = 0.5 * (lo_raw + hi_raw)\n"
