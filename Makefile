@@ -7,7 +7,8 @@
 #   make crossings  each block's shortest bench at the specification's crossings (not in CI),
 #                docs/crossings.md
 #   make supply-logic  the 1.2 V current with the controller as kit cells (not in CI)
-#   make trip-mismatch the untrimmed trip over 50 mismatch samples (not in CI), docs/trip-mismatch.md
+#   make trip-mismatch the untrimmed trip over 50 mismatch samples and its split by mismatch family
+#                over the first 10 (not in CI), docs/trip-mismatch.md
 #   make flow    the controller through the kit's stock OpenROAD flow (also a bench in CI), build/flow
 #   make datasheet-plots RUN="CI run of DATE, commit HASH"  the datasheet's plots (docs/figures/ds_*.png)
 #                from the run folders that the last `make check` left in build/signoff

@@ -1,7 +1,7 @@
 * leak_probe: the leakage that the real devices put into VB, measured on copies
 * (measurement only, not part of the IP). Unity voltage-controlled sources copy the
 * real collector, base and supply voltages onto probe nodes, so the probes load no node
-* of the circuit. Q1's 8 and Q2's 8 devices are copied cut off (base tied to emitter,
+* of the circuit. Q1's 16 devices and Q2's 128 emitters (as 16 of Nx=8) are copied cut off (base tied to emitter,
 * VBE = 0): in the kit's VBIC model the collector-base current depends on VBC alone, so
 * they carry the real devices' collector-base leakage at the real reverse bias. M5 is
 * copied with its gate at the supply (off) and source and drain both on the VB copy: no
@@ -14,20 +14,36 @@ Eprvb prvb 0 vb 0 1
 Eprdd prdd 0 vdd 0 1
 Vprq pbq prvb DC 0
 Vprm pbm prvb DC 0
-xpq1a prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1b prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1c prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1d prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1e prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1f prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1g prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq1h prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
-xpq2a prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2b prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2c prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2d prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2e prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2f prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2g prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
-xpq2h prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq1_1 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_2 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_3 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_4 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_5 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_6 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_7 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_8 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_9 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_10 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_11 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_12 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_13 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_14 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_15 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq1_16 prc1 pbq pbq 0 npn13G2 Nx=1 selft=0
+xpq2_1 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_2 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_3 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_4 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_5 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_6 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_7 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_8 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_9 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_10 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_11 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_12 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_13 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_14 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_15 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
+xpq2_16 prc2 pbq pbq 0 npn13G2 Nx=8 selft=0
 xpm5 pbm prdd pbm prdd sg13_hv_pmos w=0.67u l=40u

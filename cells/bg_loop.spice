@@ -7,11 +7,27 @@
 * nA; W/L = 0.1 puts VSG near 0.8 V at 30 nA, inside 0.65..1.05 V over the corners).
 .subckt bg_loop c1 c2 vb tt ib_cmp ib_trim vdd vss
 
-* ---- Mirror: 4u/40u (160 um^2 each) for about 1% sigma between M3, M4 and M6
-xm3 c1 c1 vdd vdd sg13_hv_pmos w=4u l=40u
-xm4 c2 c1 vdd vdd sg13_hv_pmos w=4u l=40u
+* ---- Mirror: M3, M4 and M6 are each four equal units of 2.8u/28u, two in series in each of two
+* parallel strings (one shared middle node): W/L = 5.6/56 = 0.1, as the single 4u/40u device
+* each was, at twice its area (314 um^2). Their current mismatch sets a share of the untrimmed
+* trip: M6 against M3 moves I6, M4 against M3 moves dVBE; one 4u/40u each gave 1.27 C sigma,
+* twice the area about 0.9 C. Four times the area (units of 4u/40u) put 2.7 times the gate
+* capacitance on c1, whose mirror pole then cost the vb loop 30 degrees (37 deg at fast,
+* 125 C, against 66): twice the area keeps 56 deg there (design note 79). Units, so that
+* the three are drawn interleaved when bg_loop is drawn.
+xm3a m3 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
+xm3b m3 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
+xm3c c1 c1 m3  vdd sg13_hv_pmos w=2.8u l=28u
+xm3d c1 c1 m3  vdd sg13_hv_pmos w=2.8u l=28u
+xm4a m4 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
+xm4b m4 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
+xm4c c2 c1 m4  vdd sg13_hv_pmos w=2.8u l=28u
+xm4d c2 c1 m4  vdd sg13_hv_pmos w=2.8u l=28u
 * M6: m = 1, I6 = IC
-xm6 tt c1 vdd vdd sg13_hv_pmos w=4u l=40u
+xm6a m6 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
+xm6b m6 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
+xm6c tt c1 m6  vdd sg13_hv_pmos w=2.8u l=28u
+xm6d tt c1 m6  vdd sg13_hv_pmos w=2.8u l=28u
 
 * ---- Output stage: M5 is 1/6 of M4 and carries the 1/6 IC sink, so v(c2) sits on v(c1)
 xm5 vb c2 vdd vdd sg13_hv_pmos w=0.67u l=40u
@@ -22,12 +38,14 @@ xm9 vb nb vss vss sg13_hv_nmos w=1u l=20u
 
 * ---- Compensation: Miller capacitor across M5 with a series rhigh that moves its
 * right-half-plane zero (gm5 is only about 0.15 uS) into the left half-plane. RZ is
-* 4500 um (about 13 MOhm typical, 10 MOhm at bcs and 125 C): with 3000 um the vb loop
-* kept 44.6 deg at fast 125 C (stability, true DC point; design note 12), with 4500 um
-* the zero sits low enough to give 56 deg there.
+* 8000 um (about 26 MOhm typical): with 3000 um the vb loop kept 44.6 deg at fast 125 C
+* (design note 12) and 4500 um gave 56 deg there; the mirror's larger units (above) put
+* more gate capacitance on c1, and with 4500 um the extracted core kept 50.9 deg at fast
+* 125 C, with 6500 um 58.5 and with 8000 um 62.9 deg, the zero's lead set against the c1
+* pole (design note 79).
 xcc  c2 nc cap_cmim w=CCW l=CCW
 xrz  nc vb vss rhigh w=0.5u l=RZL
-.param CCW=30u RZL=4500u
+.param CCW=30u RZL=8000u
 
 * ---- Comparator bias: ib_cmp = IC/3 (10 nA), ib_trim = IC/15 (2 nA), both PTAT
 xmbc ib_cmp c1 vdd vdd sg13_hv_pmos w=1.33u l=40u

@@ -5,22 +5,31 @@
 #
 # Floorplan (x to the right, y up; um):
 #   - the HBT block on the left: rows of npn13G2 that abut (their p+ rings shared), all in one
-#     orientation. In the middle, Q1 (8 x Nx=1) and Q2 (16 x Nx=4) in four rows of
-#     Q2 Q1 Q2 Q2 Q1 Q2 and Q1 Q2 Q2 Q2 Q2 Q1, so both sets have their centroid at the array's
-#     centre, with a row of dummies above and below and a dummy at each row's ends. Below them
-#     the collector-substrate balance devices on c1, the replica set A and M5a; above them the
-#     balance devices on tt and the replica set B, all in the Q rows' orientation. Every HBT but
-#     Q1 is one unit, Nx=4 (design note 73).
+#     orientation, every row centred on one vertical centre line. In the middle, Q1 (16 x Nx=1)
+#     and Q2 (32 x Nx=4) in eight rows of Q2 Q1 Q2 Q2 Q1 Q2 (A) and Q1 Q2 Q2 Q2 Q2 Q1 (B),
+#     ordered A B A B B A B A: each row is its own mirror image in x and the rows' order its own
+#     in y, so both sets have their centroid at the array's centre. A row of dummies lies above
+#     and below the eight, and a dummy at each row's ends. The sets that must track the pair
+#     (the collector-substrate balance devices on c1 and on tt, the leakage replica sets B and
+#     A, in that order outward) are each split in two equal halves, one below and one above the
+#     Q array, the upper half the mirror image of the lower about the array's middle: their
+#     centroids meet the pair's. M5a lies below the lowest row. Units: Q2 and the balance
+#     devices Nx=4, the replicas Nx=8, Q1 Nx=1 (design note 73). The script prints each set's
+#     centroid offset from the pair's.
 #   - two groups of vertical Metal2 spines to the right of it, one a net: group A gathers the
 #     HBT rows' nets, group B the resistor string's; Metal3 straps above the rows join a net's two
 #     spines. The ports are labelled on the spines.
-#   - the resistor string on the right: 104 equal rhigh units (w 0.5 um, l 61 um) standing in two
-#     rows of 55 slots, dummies at the ends. RD, RP, RT1 and RT2 are split over both rows in blocks
-#     placed mirror-wise about the rows' centre column (RD in the middle), so that their centroids
+#   - the resistor string on the right: 101 equal rhigh units (w 0.5 um, l 61 um: RD 10, RP 32,
+#     RT1 50, RT2 8, RT3 1) and two short trim units, 18.6 um in RT1 and 39.8 um in RT2, that
+#     centre the trips between whole units (a whole unit moves the 105 C crossing by about 2.4 C
+#     and the 85 C one by 2.2 C), in two rows of 52 and 51 slots with a dummy at each end. RD,
+#     RP, RT1 and RT2 are split over both rows in blocks placed mirror-wise about the rows'
+#     centre column (RD in the middle, the trim units beside it), so that their centroids
 #     coincide to within a slot: a gradient moves their ratios, which set VREF and the trips, by
-#     its second order only. The units of a block are joined in series by Metal1 straps at
-#     alternate ends; blocks are joined through Metal2 stubs and Metal3 tracks in the channels
-#     above, between and below the rows.
+#     its second order only. The script prints each segment's centroid offset. The units of a
+#     block are joined in series by Metal1 straps at alternate ends; a trim unit is a block of
+#     its own. Blocks are joined through Metal2 stubs and Metal3 tracks in the channels above,
+#     between and below the rows.
 #   - a p+ guard ring round the whole, tied to vss.
 #
 # Wiring: Metal1 is the devices' own and the straps; Metal2 runs vertically (stubs, spines);
@@ -94,7 +103,7 @@ def pcell(name, **params):
 
 
 def place(cell, x, y):
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
+    return top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(x), um(y))))
 
 
 # ---------------------------------------------------------------- the HBT block
@@ -124,32 +133,38 @@ Q_NETS = {"c1": ("c", 0), "vss": ("c", 1), "c2": ("c", 2), "e": ("e", 0), "e2": 
 Q_ROW_A = [(1, "dum"), (4, "q2"), (1, "q1"), (4, "q2"), (4, "q2"), (1, "q1"), (4, "q2"), (1, "dum")]
 Q_ROW_B = [(1, "dum"), (1, "q1"), (4, "q2"), (4, "q2"), (4, "q2"), (4, "q2"), (1, "q1"), (1, "dum")]
 DUM_ROW = [(nx, "dum") for nx, _ in Q_ROW_A]
-ROWS = [
-    # (name, [(Nx, role)], {net: (level, track)})  -- bottom to top. Every device but Q1 is
-    # one unit, Nx=4; the Q rows are mirror images of themselves, so Q1's and Q2's centroids
-    # share the array's centre in x, and each row holds 2 Q1 and 4 Q2.
-    ("rep_a1", [(4, "rep")] * 6, {"vdd": ("c", 0), "ra": ("e", 0)}),
-    ("rep_a2", [(4, "rep")] * 6, {"vdd": ("c", 0), "ra": ("e", 0)}),
-    ("rep_a3", [(4, "rep")] * 6, {"vdd": ("c", 0), "ra": ("e", 0)}),
-    ("bal_c1a", [(4, "bal")] * 7, {"c1": ("c", 0), "vss": ("e", 0)}),
-    ("bal_c1b", [(4, "bal")] * 6, {"c1": ("c", 0), "vss": ("e", 0)}),
-    ("dum_lo", DUM_ROW, {"vss": ("c", 2)}),
-    ("q_1", Q_ROW_A, Q_NETS),
-    ("q_2", Q_ROW_B, Q_NETS),
-    ("q_3", Q_ROW_A, Q_NETS),
-    ("q_4", Q_ROW_B, Q_NETS),
-    ("dum_hi", DUM_ROW, {"vss": ("c", 2)}),
-    ("bal_tta", [(4, "bal")] * 6, {"tt": ("c", 0), "vss": ("e", 0)}),
-    ("bal_ttb", [(4, "bal")] * 5, {"tt": ("c", 0), "vss": ("e", 0)}),
-    ("bal_ttc", [(4, "bal")] * 5, {"tt": ("c", 0), "vss": ("e", 0)}),
-    ("rep_b1", [(4, "rep")] * 6, {"vdd": ("c", 0), "rb": ("e", 0)}),
-    ("rep_b2", [(4, "rep")] * 6, {"vdd": ("c", 0), "rb": ("e", 0)}),
-    ("rep_b3", [(4, "rep")] * 6, {"vdd": ("c", 0), "rb": ("e", 0)}),
+Q_ARRAY = [("dum_lo", DUM_ROW, {"vss": ("c", 2)})]
+Q_ARRAY += [(f"q_{i + 1}", Q_ROW_A if k == "A" else Q_ROW_B, Q_NETS) for i, k in enumerate("ABABBABA")]
+Q_ARRAY += [("dum_hi", DUM_ROW, {"vss": ("c", 2)})]
+# The copies' rows on one side of the Q array, from the array outward: (set, Nx, devices a row,
+# {net: (level, track)}). The other side holds the same rows in the same order outward. Each
+# set's two halves are equal (c1 13 + 13, tt 16 + 16, B and A 9 + 9), every row a run of one
+# set's units, so that its centroid falls on the centre line; the rows' lengths keep the block
+# about as wide as a row of five Nx=8 (98 um).
+BAL_C1 = {"c1": ("c", 0), "vss": ("e", 0)}
+BAL_TT = {"tt": ("c", 0), "vss": ("e", 0)}
+REP_A = {"vdd": ("c", 0), "ra": ("e", 0)}
+REP_B = {"vdd": ("c", 0), "rb": ("e", 0)}
+SIDE = [
+    ("bal_c1", 4, [7, 6], BAL_C1),
+    ("bal_tt", 4, [8, 8], BAL_TT),
+    ("rep_b", 8, [4, 5], REP_B),        # 4 first: a row of 5 Nx=8 beside one of 8 Nx=4 would
+    ("rep_a", 8, [5, 4], REP_A),        # leave their p+ rings' ends 0.125 um apart
 ]
+SIDE_ROWS = [(f"{name}_{i + 1}", [(nx, "bal" if name.startswith("bal") else "rep")] * n, nets)
+             for name, nx, counts, nets in SIDE for i, n in enumerate(counts)]
+# (name, [(Nx, role)], {net: (level, track)})  -- bottom to top: the lower half outermost
+# first, the Q array, the upper half innermost first.
+ROWS = ([(f"{n}_lo", d, nets) for n, d, nets in reversed(SIDE_ROWS)] + Q_ARRAY
+        + [(f"{n}_hi", d, nets) for n, d, nets in SIDE_ROWS])
+ROW_NET = {"bal_c1": "c1", "bal_tt": "tt", "rep_a": "ra", "rep_b": "rb"}
+SET_NAME = {"q1": "Q1", "q2": "Q2", "c1": "balance c1", "tt": "balance tt",
+            "ra": "replica A", "rb": "replica B"}
 
 GROUP_A = ["vdd", "ra", "rb", "c1", "vss", "c2", "tt", "e", "vb", "e2"]
 GROUP_B = ["e", "vss", "e2", "tt", "t105", "t85"]
 taps = {"A": [], "B": []}   # (net, y, x of the track's far end): each track runs to its spine
+centres = {}                # set name: [(x, y)], the centres of its devices' boxes (um)
 
 
 def track_y(oy, level, index):
@@ -158,7 +173,10 @@ def track_y(oy, level, index):
 
 def draw_npn(nx, role, ox, oy, nets, row_net):
     """Place one npn13G2 with its origin at (ox, oy) and wire its pins to the row's tracks."""
-    place(pcell("npn13G2", Nx=nx), ox, oy)
+    inst = place(pcell("npn13G2", Nx=nx), ox, oy)
+    if role != "dum":
+        c = inst.dbbox().center()
+        centres.setdefault(SET_NAME[role if role in ("q1", "q2") else row_net], []).append((c.x, c.y))
     c_lo, c_hi = C_BAR.get(nx, (1.02, 1.46))
     c_via = oy + (c_lo + c_hi) / 2
     b_via = oy + B_VIA_Y
@@ -225,27 +243,39 @@ via2(NTAP_X + 0.5, Y_VDD_LO)
 for net, y in (("ra", Y_RA), ("rb", Y_RB), ("vdd", Y_VDD_LO)):
     taps["A"].append((net, y, M5A_X - 0.5))
 
-# ---- the HBT rows
-HBT_X0 = GUARD + 2.0        # the rows' left edge
+# ---- the HBT rows, each centred on the block's centre line; a row's tracks start at its own
+# left end and run right to the spines.
+HBT_X0 = GUARD + 2.0        # the widest rows' left edge
 HBT_Y0 = 10.0               # the lowest row's bottom edge
+
+
+def row_width(devices):
+    return sum(npn_width(nx) for nx, _ in devices)
+
+
+HBT_W = max(row_width(d) for _, d, _ in ROWS)
+HBT_XC = HBT_X0 + HBT_W / 2                 # the centre line, through the Q array's centre
 for r, (name, devices, nets) in enumerate(ROWS):
     oy = HBT_Y0 + r * ROW_PITCH + 3.33
-    row_net = None
-    if name.startswith("bal"):
-        row_net = "c1" if "c1" in nets else "tt"
-    elif name.startswith("rep"):
-        row_net = "ra" if "ra" in nets else "rb"
-    x = HBT_X0
+    row_net = ROW_NET.get("_".join(name.split("_")[:2]))
+    x0 = HBT_XC - row_width(devices) / 2
+    if abs(x0 * 200 - round(x0 * 200)) > 1e-6:
+        raise SystemExit(f"bg_core.py: row {name} starts off the 5 nm grid, at {x0} um")
+    x = x0
     for nx, role in devices:
         draw_npn(nx, role, x + 3.35, oy, nets, row_net)
         x += npn_width(nx)
     for net, (level, index) in nets.items():
-        taps["A"].append((net, track_y(oy, level, index), HBT_X0 + 0.5))
-HBT_RIGHT = HBT_X0 + max(sum(npn_width(nx) for nx, _ in d) for _, d, _ in ROWS)
+        taps["A"].append((net, track_y(oy, level, index), x0 + 0.5))
+HBT_RIGHT = HBT_X0 + HBT_W
 HBT_TOP = HBT_Y0 + len(ROWS) * ROW_PITCH
 
 # ---------------------------------------------------------------- the resistor string
-UNIT_L = 61.0               # um of rhigh a unit; RD = 10 units, RP 31, RT1 54, RT2 8, RT3 1
+UNIT_L = 61.0               # um of rhigh a unit; RD = 10 units, RP 32, RT1 50, RT2 8, RT3 1
+# The trim units, one a segment, shorter than a unit: they centre the trips between whole units
+# (one whole unit moves the 105 C crossing by about 2.4 C, the 85 C one by 2.2 C). RT1's puts
+# the 105 C crossing at 105.13 C, RT2's the 85 C one at 85.13 C (typical, schematic).
+TRIM_L = {"RT1t": 18.6, "RT2t": 39.8}
 PITCH = 1.4                 # slot pitch: SalBlock (0.9 um wide) 0.42 um apart, plus margin
 TRACK = 0.7                 # channel track pitch (Metal3 0.3 um wide, 0.4 um apart)
 SPINE = 2.0                 # spine pitch (Metal2 0.4 um wide, 1.6 um apart: little coupling)
@@ -257,30 +287,44 @@ spine_x.update({("B", n): X_B0 + i * SPINE for i, n in enumerate(GROUP_B)})
 
 # Slots, left to right. Each block: (name, first slot, units, side of its leftmost unit's free
 # pad: 't' or 'b'). In a block the units are in series, so with an even count both free pads
-# are on that side, with an odd count the rightmost is on the other.
-ROW_T = [("RT1a", 1, 14, "b"), ("RPa", 15, 8, "t"), ("RT2a", 23, 2, "b"), ("RDa", 25, 5, "t"),
-         ("RT2b", 30, 2, "b"), ("RPb", 32, 7, "t"), ("RT3", 39, 1, "b"), ("RT1b", 40, 14, "b")]
-ROW_B = [("RT1c", 2, 13, "t"), ("RPc", 15, 8, "t"), ("RT2c", 23, 2, "t"), ("RDb", 25, 5, "t"),
-         ("RT2d", 30, 2, "t"), ("RPd", 32, 8, "t"), ("RT1d", 40, 13, "b")]
-DUMMIES = {"T": [0, 54], "B": [1, 53]}
+# are on that side, with an odd count the rightmost is on the other; a trim unit is a block of
+# one, its L the pad on its side, its R the other. About the centre column, slot 26, each row
+# holds RD (5) in the middle, then RT2 (2 and 2), RP (8 and 8) and RT1 outward, mirror-wise,
+# with these exceptions: row T holds the trim units beside RD (RT1's left, RT2's right), row B
+# RT3 at its right end (it sets no ratio: it only keeps M6's drain off the tap), and RT1 has 12
+# units left and 13 right in row T, 13 and 12 in row B. So each segment has half its units in
+# each row; RT1's whole units' offsets from the centre sum to one unit right, 61 um x slot,
+# which its trim unit, 3 slots left (55.8 um x slot), all but cancels, and RT2's trim unit
+# puts RT2's centroid 0.23 slot right. A trim unit stands on the middle channel's side of its
+# row.
+CENTRE = 26
+ROW_T = [("RT1a", 1, 12, "b"), ("RPa", 13, 8, "b"), ("RT2a", 21, 2, "b"), ("RT1t", 23, 1, "t"),
+         ("RDa", 24, 5, "b"), ("RT2t", 29, 1, "b"), ("RT2b", 30, 2, "b"), ("RPb", 32, 8, "b"),
+         ("RT1b", 40, 13, "b")]
+ROW_B = [("RT1c", 1, 13, "b"), ("RPc", 14, 8, "t"), ("RT2c", 22, 2, "t"), ("RDb", 24, 5, "b"),
+         ("RT2d", 29, 2, "t"), ("RPd", 31, 8, "t"), ("RT1d", 39, 12, "t"), ("RT3", 51, 1, "t")]
+DUMMIES = {"T": [0, 53], "B": [0, 52]}
 # The string's nets, as block ends (L: the leftmost unit's free pad, R: the rightmost's).
 STRING = {
     "vss": ["RPa.L"],
-    "rp1": ["RPa.R", "RPb.L"], "rp2": ["RPb.R", "RPc.L"], "rp3": ["RPc.R", "RPd.L"],
-    "e": ["RPd.R", "RDa.L", "RT1a.L"],
-    "rd1": ["RDa.R", "RDb.L"],
-    "e2": ["RDb.R"],
-    "rt1_1": ["RT1a.R", "RT1b.L"], "rt1_2": ["RT1b.R", "RT1c.L"], "rt1_3": ["RT1c.R", "RT1d.L"],
-    "t105": ["RT1d.R", "RT2a.L"],
-    "rt2_1": ["RT2a.R", "RT2b.L"], "rt2_2": ["RT2b.R", "RT2c.L"], "rt2_3": ["RT2c.R", "RT2d.L"],
-    "t85": ["RT2d.R", "RT3.L"],
+    "rp1": ["RPa.R", "RPc.L"], "rp2": ["RPc.R", "RPd.L"], "rp3": ["RPd.R", "RPb.R"],
+    "e": ["RPb.L", "RDb.L", "RT1c.L"],
+    "rd1": ["RDb.R", "RDa.L"],
+    "e2": ["RDa.R"],
+    "rt1_1": ["RT1c.R", "RT1d.L"], "rt1_2": ["RT1d.R", "RT1a.R"], "rt1_3": ["RT1a.L", "RT1b.L"],
+    "rt1_4": ["RT1b.R", "RT1t.L"],
+    "t105": ["RT1t.R", "RT2a.L"],
+    "rt2_1": ["RT2a.R", "RT2c.L"], "rt2_2": ["RT2c.R", "RT2d.L"], "rt2_3": ["RT2d.R", "RT2b.L"],
+    "rt2_4": ["RT2b.R", "RT2t.L"],
+    "t85": ["RT2t.R", "RT3.L"],
     "tt": ["RT3.R"],
 }
 # Channel tracks, bottom to top in each channel (C2 below row B, C1 between, C0 above row T).
 CHANNELS = {
-    "C2": ["vss", "rt1_3", "e2"],
-    "C1": ["rt1_2", "rt1_1", "rp2", "rp3", "rt2_3", "rt2_2", "rt2_1", "rd1", "t105", "e", "t85"],
-    "C0": ["e", "rp1", "vss", "tt"],
+    "C2": ["vss", "e", "tt"],
+    "C1": ["rt1_3", "rt1_2", "rt1_1", "vss", "rp1", "rp2", "rp3", "e", "rd1",
+           "t105", "rt2_1", "rt2_2", "rt2_3", "rt2_4", "t85"],
+    "C0": ["e2", "rt1_4", "t85", "vss"],
 }
 CH_C2 = HBT_Y0 + 0.3
 Y_B = CH_C2 + len(CHANNELS["C2"]) * TRACK + 1.4         # row B's poly starts here
@@ -304,18 +348,31 @@ def ch_y(channel, net):
     return base + CHANNELS[channel].index(net) * TRACK
 
 
-def pad_y(row, side):
-    return row_y[row] + (UNIT_L + 0.28 if side == "t" else -0.28)
+def unit_y(row, length):
+    """A unit's poly starts here: a short unit stands on the middle channel's side of its row,
+    so that its far pad's stub runs up (row T) or down (row B) its own empty slot."""
+    return row_y[row] if row == "T" else row_y[row] + UNIT_L - length
+
+
+def pad_y(row, side, length=UNIT_L):
+    return unit_y(row, length) + (length + 0.28 if side == "t" else -0.28)
 
 
 blocks = {}
+units = {}                  # segment: [(slot, y of the unit's centre, length)]
 for row, blist in (("T", ROW_T), ("B", ROW_B)):
     for name, first, count, side in blist:
         other = "t" if side == "b" else "b"
-        blocks[name] = {"row": row, "L": (first, side),
+        length = TRIM_L.get(name, UNIT_L)
+        if name in TRIM_L and count != 1:
+            raise SystemExit(f"bg_core.py: trim block {name} holds {count} units")
+        blocks[name] = {"row": row, "length": length, "L": (first, side),
                         "R": (first + count - 1, side if count % 2 == 0 else other)}
         for k in range(count):
-            place(pcell("rhigh", w="0.5u", l=f"{UNIT_L:g}u"), slot_x(first + k), row_y[row])
+            y0 = unit_y(row, length)
+            place(pcell("rhigh", w="0.5u", l=f"{length:g}u"), slot_x(first + k), y0)
+            units.setdefault(name.rstrip("abcdt"), []).append(     # RT1a, RT1t: RT1
+                (first + k, y0 + length / 2, length))
         for k in range(count - 1):          # straps, alternating ends
             strap_side = other if k % 2 == 0 else side
             y = pad_y(row, strap_side)
@@ -324,10 +381,10 @@ for row, blist in (("T", ROW_T), ("B", ROW_B)):
         place(pcell("rhigh", w="0.5u", l=f"{UNIT_L:g}u"), slot_x(s), row_y[row])
 
 
-def stub(row, slot, side, y_track):
+def stub(row, slot, side, y_track, length=UNIT_L):
     """From a unit's pad to a channel track: Via1, a Metal2 stub, Via2. Row B's stubs into the
     middle channel jog 0.7 um to the right, clear of row T's stubs above the same slot."""
-    x, y = slot_x(slot) + 0.25, pad_y(row, side)
+    x, y = slot_x(slot) + 0.25, pad_y(row, side, length)
     via1(x, y)
     if row == "B" and side == "t":
         box(M2, x - 0.15, y - 0.15, x + 0.85, y + 0.15)
@@ -344,7 +401,7 @@ for net, ends in STRING.items():
         b = blocks[name]
         slot, side = b[which]
         channel = channel_of(b["row"], side)
-        x = stub(b["row"], slot, side, ch_y(channel, net))
+        x = stub(b["row"], slot, side, ch_y(channel, net), b["length"])
         reach.setdefault(channel, []).append(x)
     if net not in GROUP_B and len(reach) != 1:
         raise SystemExit(f"bg_core.py: inner net {net} has ends in channels {sorted(reach)}")
@@ -371,7 +428,7 @@ for row, slots in DUMMIES.items():
         xs.append(x)
     hwire(y_track, spine_x[("B", "vss")] - 0.15, max(xs) + 0.15)
     taps["B"].append(("vss", y_track, None))
-X_R1 = slot_x(54) + 0.7 + 1.5
+X_R1 = slot_x(max(s for slots in DUMMIES.values() for s in slots)) + 0.7 + 1.5
 
 # ---------------------------------------------------------------- spines, straps, ports
 SHARED = [n for n in GROUP_A if n in GROUP_B]
@@ -430,3 +487,35 @@ for i in range(n_y):
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 print(f"bg_core.py: {OUT}, {W:.2f} x {H:.2f} um = {W * H:.0f} um^2")
+
+
+def centroid(points):
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
+
+
+def off(a, b):
+    return round(a - b, 4) + 0.0        # to 0.1 nm, and no "-0.000"
+
+
+# Each set's centroid (the mean of its devices' box centres) from the pair's (Q1 and Q2
+# together): under a linear gradient a set departs from the pair by the gradient times this
+# offset, which the row pitch puts to scale.
+px, py = centroid(centres["Q1"] + centres["Q2"])
+print(f"bg_core.py: centroids from the pair's at ({px:.3f}, {py:.3f}) um, row pitch {ROW_PITCH} um:")
+for name in ("Q1", "Q2", "balance c1", "balance tt", "replica A", "replica B"):
+    cx, cy = centroid(centres[name])
+    print(f"  {name:<11} {len(centres[name]):3d} devices  dx {off(cx, px):+7.3f}  dy {off(cy, py):+7.3f} um")
+(q1x, q1y), (q2x, q2y) = centroid(centres["Q1"]), centroid(centres["Q2"])
+print(f"  Q1 from Q2               dx {off(q1x, q2x):+7.3f}  dy {off(q1y, q2y):+7.3f} um")
+
+# Each segment's centroid (its units' centres weighted by their lengths) from the string's
+# centre (the centre column, midway between the rows' centre lines), in slots across and um up:
+# a linear gradient moves the ratios of the segments by its product with their offsets.
+sc_y = (Y_B + Y_T + UNIT_L) / 2
+print(f"bg_core.py: string centroids from slot {CENTRE} and y {sc_y:.3f} um, slot pitch {PITCH} um:")
+for name in ("RD", "RP", "RT1", "RT2", "RT3"):
+    length = sum(l for _, _, l in units[name])
+    sx = sum(s * l for s, _, l in units[name]) / length
+    sy = sum(y * l for _, y, l in units[name]) / length
+    print(f"  {name:<4} {len(units[name]):3d} slots {length:7.1f} um  "
+          f"dx {off(sx, CENTRE):+7.3f} slots  dy {off(sy, sc_y):+7.3f} um")
