@@ -18,13 +18,16 @@
 * figure is printed.
 * gmin = 1e-15 S: with ngspice's default 1e-12 S across every junction, the replica and
 * base-node leakage at low temperature is the simulator's conductance, not the model's
-* (design note 11).
+* (design note 11). itl2 = 1000 Newton iterations a point of the walk (ngspice's default 50):
+* with the core's counts of design note 79, Magic's full extraction stopped the walk of 2
+* of 50 mismatch samples at one point (24 C), where 200 passed one of them and 1000 both;
+* the checks below still judge every point.
 * Figures: vref_var_mv, ptat_dev_pct, vce_max_v, vbc_fwd_v, ileak_comp_125_na,
 * ileak_vb_125_na, v_tap85_zero_c, v_tap105_zero_c, ivdd_core_ua (27 C), vref_125_v, and
 * v_tap85_slope_mv_c, v_tap105_slope_mv_c: the slope of v(tap) - VREF over the 1 C step
 * that holds the crossing (mV/C), which turns a residual offset into degrees.
 
-.option gmin=1e-15
+.option gmin=1e-15 itl2=1000
 
 Vdd vdd_s 0 DC {vdd} PWL(0 0 10u {vdd})
 Rvdd vdd_s vdd 10

@@ -21,8 +21,8 @@ kick_ripple and kick_shift, limit 0.5 mV).
   +------------+-------------+       +-----------+     +---------+     +----------------+
   | bg_loop: M3/M4 mirror,   |  c1   |           | t85 |         | inp |                |
   | M5 CS stage, VB sink, M6 |<----->|  bg_core  |---->| tapmux  |---->|  comparator    |
-  | ib_cmp, ib_trim  ------------+   | Q1 8x1,   |t105 | T85/T105|     |  StrongARM,    |  out, vld  +--------+
-  +------------+-------------+   |   | Q2 16x4,  |---->| cal gate| inn |  trim 1..16 +  |---------->| ls_dn  |--> cmp, vld
+  | ib_cmp, ib_trim  ------------+   | Q1 16x1,  |t105 | T85/T105|     |  StrongARM,    |  out, vld  +--------+
+  +------------+-------------+   |   | Q2 32x4,  |---->| cal gate| inn |  trim 1..16 +  |---------->| ls_dn  |--> cmp, vld
                | vb = VREF       |   | RD RP RT, |  vb | iso R,  |---->|  half unit,    |           +--------+      |
   +------------+----+ +-------+  |   | replicas, |---->| trk/hold|     |  SR latch      |                           v
   | leakcomp (NMOS, | |startup|  |   | balance   |     +---------+     +----------------+   +--------+    +--------------+
@@ -51,7 +51,7 @@ table for each netlist source and the curves.
 
 | row (limit) | figure | run | source |
 |---|---|---|---|
-| bg_core DRC, LVS | zero errors in the kit's deck; LVS: 89 HBTs, M5a and the string's five resistors (104 units merged in series) and 11 ports match; the planted layout fault (a Q1 wired as a Q2) caught by LVS | bg_core.toml, CI run | extracted layout |
+| bg_core DRC, LVS | zero errors in the kit's deck; LVS: 142 HBTs, M5a and the string's five resistors (101 units and two trim units merged in series) and 11 ports match; the planted layout fault (a Q1 wired as a Q2) caught by LVS | bg_core.toml, CI run | extracted layout |
 | core_vref_tc, own row (<= 12 mV) | 0.92 / 1.28 / 1.89 mV (VREF over 0 to 125 C; the loop, leakage compensation and start-up as schematics) | core_tempco (bg_core.toml), CI run | Magic's full extraction of the core |
 | reduction_vref, reduction_trip, own rows (<= 0.1 mV, <= 0.05 C) | the reduced against Magic's full extraction in tempco's DC walk: VREF within 0.0033 / 0.0033 / 0.0035 mV over 0 to 125 C, the taps' crossings within 0.0002 / 0.0003 / 0.0005 C | reduction (witness_therm_full_core), CI run | both extractions of the core |
 | function_typ, trip error at typical (<= 6 C) | 1.166 C (trip at 85.344 C for 85 C, 103.834 C for 105 C; 0.2 C brackets) | trip, typ, CI run | extracted core, whole circuit with the controller's RTL |
@@ -106,42 +106,49 @@ and 78.
 
 bg_core, the Brokaw core with its balance devices and leakage replicas, is drawn
 (`make layout`: layout/bg_core.py places the kit's KLayout PCells and wires them; the GDS goes
-to build/, the picture below is drawn by layout/bg_core_png.py). 204.4 x 155.9 um, 31,880 um^2
-(signoff's bg_core.area_um2, CI run), 1,445 fF of extracted wiring. The picture is the
-layout itself, drawn from the GDS.
+to build/, the picture below is drawn by layout/bg_core_png.py). 215.5 x 200.8 um, 43,254 um^2
+(the script's figure; it was 204.4 x 155.9 um before the core's counts doubled, design note
+79), 1,939 fF of extracted wiring (signoff run of bg_core.toml, 2026-12-26). The picture is
+the layout itself, drawn from the GDS.
 
 ![bg_core layout](docs/figures/bg_core_layout.png)
 
-- Left, the HBTs in abutting rows, one orientation: Q1 (8 x Nx=1) and Q2 (16 x Nx=4) in four
-  rows, each its own mirror image (Q2 Q1 Q2 Q2 Q1 Q2, Q1 Q2 Q2 Q2 Q2 Q1), so both centroids sit
-  at the array's centre; dummies at the rows' ends and in a row above and below. The
-  collector-substrate balance devices (13 on c1, 16 on tt) and the two replica sets (18
-  each), every one a unit Nx=4 device like Q2's (design note 73), sit in rows at the array's
-  ends, in the pair's orientation but not about its centroid: c1's balance about 29 um below
-  it and tt's about 31 um above, replica set A about 46 um below and set B about 53 um above
-  (the review of the drawn core, D5; open: pending copies-centroid); M5a at the bottom, its
-  well tied every 10 um.
-- Right, the resistor string as 104 equal rhigh units of 61 um in two rows: RD (10), RP (31),
-  RT1 (54) and RT2 (8) in blocks placed mirror-wise about one centre column (RD in the middle),
-  RT3 (1); dummies at the ends.
+- Left, the HBTs in abutting rows, one orientation, every row centred on one vertical line:
+  Q1 (16 x Nx=1) and Q2 (32 x Nx=4) in eight rows, each its own mirror image (Q2 Q1 Q2 Q2 Q1
+  Q2, Q1 Q2 Q2 Q2 Q2 Q1) and ordered A B A B B A B A, so both centroids sit at the array's
+  centre; dummies at the rows' ends and in a row above and below. The sets that must track
+  the pair, the collector-substrate balance devices (26 on c1, 32 on tt, Nx=4 like Q2's) and
+  the two replica sets (18 x Nx=8 each), are each split in two equal halves, one below and
+  one above the array, the upper half the mirror image of the lower (outward: c1's balance,
+  tt's balance, replica set B, replica set A): every set's centroid meets the pair's.
+  `make layout` prints each set's centroid offset from the pair's: 0.000 um in x and y for
+  all six sets (the row pitch is 7.11 um). M5a at the bottom, its well tied every 10 um.
+- Right, the resistor string as 101 equal rhigh units of 61 um and two short trim units in
+  two rows: RD (10), RP (32), RT1 (50 and an 18.6 um trim unit) and RT2 (8 and a 39.8 um trim
+  unit) in blocks placed mirror-wise about one centre column (RD in the middle, the trim units
+  beside it), RT3 (1) at one end; dummies at the ends. The script prints each segment's
+  centroid offset from the centre column: RD, RP and RT1 within 0.002 slot, RT2 0.23 slot
+  (its trim unit stands three slots from the centre).
 - Between them the spines (Metal2, one a net, the ports labelled on them); a p+ guard ring
   round the whole, on vss.
-- signoff/bg_core.toml (kind analog): the kit's DRC with zero errors, LVS (89 HBTs, M5a and
+- signoff/bg_core.toml (kind analog): the kit's DRC with zero errors, LVS (142 HBTs, M5a and
   the string's five resistors after series merging; 11 ports), the extracted netlist, one row
-  on the core alone (VREF over 0 to 125 C: 0.92 / 1.28 / 1.89 mV at typ / slow / fast, limit
-  12; CI run), and a planted layout fault (tests/faults/q1_on_q2_nets.patch: a Q1 wired as a
-  Q2) that LVS catches.
+  on the core alone (VREF over 0 to 125 C, limit 12 mV), and a planted layout fault
+  (tests/faults/q1_on_q2_nets.patch: the outer Q1 of the B rows wired as a Q2) that LVS
+  catches. LVS compares sizes within 1%: it does not tell the trim units' lengths apart from
+  a unit's tenth; the reduction's merged lengths (below) show them.
 - The benches of the models configurations simulate Magic's extraction of this layout in a
-  reduced form (layout/reduce_extraction.py, `make reduced`; design note 76): the 16 dummies
-  dropped, the 793 couplings under 1 fF grounded on both sides, the string's units merged
-  into its segments with their heads kept (rzspec summed), the cut-off balance and replica
-  sets each merged into one instance with m, the schematic's selft = 0 on the HBTs; Q1's
-  and Q2's units stay separate instances, each its own mismatch draw (merged with m they
-  share one, and a mismatch sample of comp_offset failed): 34 devices and 137 capacitors for
-  Magic's 210 devices and 1,033 capacitors, each node's capacitance kept. Magic's full
-  extraction, every unit its own mismatch draw, stays in bg_core's own configuration, in the
-  rows whose figure is the core's mismatch (trip_spread, make trip-mismatch) and in the
-  reduction's check (signoff/witness_therm_full_core.toml).
+  reduced form (layout/reduce_extraction.py, `make reduced`; design note 76): the 11 devices
+  with every terminal on vss dropped, the 837 couplings under 1 fF grounded on both sides,
+  the string's units merged into its segments with their heads kept (rzspec summed; RT1
+  3068.6 um, RT2 527.8 um), the cut-off balance and replica sets each merged into one
+  instance with m, the schematic's selft = 0 on the HBTs; Q1's and Q2's units stay separate
+  instances, each its own mismatch draw (merged with m they share one, and a mismatch sample
+  of comp_offset failed): 58 devices and 136 capacitors for Magic's 257 devices and 2,533
+  capacitors, each node's capacitance kept. Magic's full extraction, every unit its own
+  mismatch draw, stays in bg_core's own configuration, in the rows whose figure is the core's
+  mismatch (trip_spread, make trip-mismatch) and in the reduction's check
+  (signoff/witness_therm_full_core.toml).
 
 ## Set-up on a fresh machine
 

@@ -6,26 +6,27 @@ drawn, design notes 73 and 74); each says which bench and corner made it.
 
 ## Topology
 
-- **bg_core.** Brokaw pair: Q1 = 8 separate npn13G2 of Nx = 1, Q2 = 16 separate npn13G2 of
+- **bg_core.** Brokaw pair: Q1 = 16 separate npn13G2 of Nx = 1, Q2 = 32 separate npn13G2 of
   Nx = 4 (1:8 emitter area; separate instances so the kit's per-instance 10% area draw
-  averages; every HBT but Q1 is one unit, Nx = 4, design note 73). RD (rhigh 0.5 x 610 um,
-  10 units of 61 um, 1.98 MOhm at 27 C typical) in Q2's emitter sets IC = dVBE/RD. RP (31 units,
-  1891 um) from e to vss carries 2 IC + I6. RT on top of e: e -> t105 (54 units, 3294 um)
-  -> t85 (8 units, 488 um) -> tt (1 unit). Collector-substrate balance: 13 x Nx = 4 cut-off
-  devices on c1 (Q2 leaks 16 x 237 pA at 125 C, Q1 8 x 87 pA: c1 and c2 then leak the same
-  3.79 nA), 16 x Nx = 4 on tt (m = 1 times c1's leakage). Replica sets A (ra) and B (rb):
-  18 x Nx = 4 each (collector-base leakage is 2.4 pA an emitter: Q1's 8 and Q2's 64), and
-  M5a (M5's size, gate at vdd) with its source on ra and drain on rb. selft = 0 everywhere:
-  the self-heating node stalls at zero current and in the cold, and tens of nW heat a device
-  by well under 1 mK. Drawn (layout/bg_core.py): see the README's layout section;
-  signoff/bg_core.toml simulates its extracted netlist, the other benches still the
-  schematic (design note 74).
-- **bg_loop.** M3/M4/M6 sg13_hv_pmos 4/40 um (W/L = 0.1: VSG 0.74 to 0.79 V at typical over
-  0..125 C); M5 0.67/40 um with the PTAT sink M7 (0.67/40, 5 nA) -> M8/M9 (NMOS 1/20 um) on
-  vb, so v(c2) sits within 8 mV of v(c1); Miller capacitor about 1.35 pF (cap_cmim
-  30 x 30 um) with a series rhigh of 4500 um (about 13 MOhm typical) from c2 to vb (design
-  note 12); ib_cmp = IC/3 from a
-  1.33/40 um copy, ib_trim = IC/15 from five such devices in series.
+  averages, 3.1% on the ratio; design note 79 for the counts, note 73 for the units). RD
+  (rhigh 0.5 x 610 um, 10 units of 61 um, 1.98 MOhm at 27 C typical) in Q2's emitter sets
+  IC = dVBE/RD. RP (32 units, 1952 um) from e to vss carries 2 IC + I6. RT on top of e:
+  e -> t105 (50 units and an 18.6 um trim unit, 3068.6 um) -> t85 (8 units and a 39.8 um trim
+  unit, 527.8 um) -> tt (1 unit); the trim units centre the trips between whole units.
+  Collector-substrate balance: 26 x Nx = 4 cut-off devices on c1 (Q2 leaks 32 x 237 pA at
+  125 C, Q1 16 x 87 pA: c1 and c2 then leak 7.56 and 7.59 nA), 32 x Nx = 4 on tt (m = 1 times
+  c1's leakage). Replica sets A (ra) and B (rb): 18 x Nx = 8 each (collector-base leakage is
+  2.4 pA an emitter whatever the Nx: Q1's 16 and Q2's 128), and M5a (M5's size, gate at vdd)
+  with its source on ra and drain on rb. selft = 0 everywhere: the self-heating node stalls
+  at zero current and in the cold, and tens of nW heat a device by well under 1 mK. Drawn
+  (layout/bg_core.py): see the README's layout section; the balance and replica sets split
+  about the pair's centroid.
+- **bg_loop.** M3/M4/M6 sg13_hv_pmos, each four units of 2.8/28 um, two in series in each of
+  two parallel strings (W/L = 0.1, as one 4/40 um device, at twice its area: design note 79);
+  M5 0.67/40 um with the PTAT sink M7 (0.67/40, 5 nA) -> M8/M9 (NMOS 1/20 um) on vb, so
+  v(c2) sits within 8 mV of v(c1); Miller capacitor about 1.35 pF (cap_cmim 30 x 30 um) with
+  a series rhigh of 8000 um (about 26 MOhm typical) from c2 to vb (design notes 12 and 79);
+  ib_cmp = IC/3 from a 1.33/40 um copy, ib_trim = IC/15 from five such devices in series.
 - **leakcomp.** NMOS diode ML2 on rb, its copy ML3 sinking from vb, ML1 on ra (1/10 um
   each). It differs from the specification's PMOS replica mirror: PMOS devices with no bias
   of their own do not copy (design notes 02 and 14, with runs), and the amplified PMOS
@@ -131,6 +132,7 @@ power-up"). The whole-circuit startup bench (comparator, controller) was not run
   cold is set by fA and did not converge over mismatch; the NMOS mirror stands.
 - Start-up overshoot, 24 to 36% (plan: under 2%); Q1 saturates at the peak (note 08); the
   held start and the tap capacitors' charging (notes 69, 70, 72).
-- The figures of this note before design note 73 are from the schematic of the time (Q2 as
-  8 x Nx = 8, the string in five lengths); the README's results table carries the extracted
-  core's.
+- The figures of this note before design note 79 are from the schematics of their time (Q1
+  8 x Nx = 1; Q2 as 8 x Nx = 8 before design note 73, then 16 x Nx = 4; M3, M4 and M6 one
+  4/40 um device each; the string in five lengths, then whole units); the README's results
+  table carries the present extracted core's.

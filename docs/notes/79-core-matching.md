@@ -1,0 +1,73 @@
+# 79: a core that matches: instance counts, mirror units, the string re-centred
+
+**Seen.** The design review of the drawn core (finding D1): over 50 mismatch samples of
+Magic's full extraction at typical (docs/trip-mismatch.md of 2026-12-25) the untrimmed trip
+spread 2.62 / 2.51 C sigma at the 85 / 105 C settings, the 105 C mean sat at 103.67 C, and
+sample 7 tripped at 78.39 and 97.18 C: 3 of 50 samples outside 6 C at the 105 C setting.
+The plan's budget is now 2 C sigma (3 sigma within 6 C), aim 1.5 C. Design note 16 split it:
+about 2.2 C from the HBTs (the kit's 10% emitter-area sigma an npn13G2 instance, averaged
+over Q1's 8 and Q2's 16 instances: 4.3% on their ratio), 1.27 C from the MOS devices (M6
+against M3 moves I6, M4 against M3 moves dVBE; one 4u/40u device each), 0.3 C from the
+resistors. Finding D5: the replica and balance sets sat at the array's ends, 29 to 53 um
+from the pair's centroid.
+
+**Counts (cells/bg_core.spice).** Q1 16 x Nx=1, Q2 32 x Nx=4: 10% x sqrt(1/16 + 1/32) =
+3.1% on the ratio, for about 1.5 C of HBT share. The leakage at 125 C (typical, plain
+ngspice, one device of each size, collector at 1 V): collector-substrate 87.1 pA for Nx=1,
+237.1 for Nx=4, 318.5 for Nx=6, 393.0 for Nx=8; collector-base 2.40 pA an emitter at Nx = 1,
+4 and 8 alike. So Q2 leaks 7.59 nA out of c2 and Q1 1.39 nA out of c1; 26 Nx=4 balance
+devices on c1 bring it to 7.56 nA, 32 on tt copy Q2's 7.59 nA (Nx=4, Q2's own unit, so the
+balance follows Q2 over the corners). The replica sets copy 144 emitters each (Q1's 16, Q2's
+128): 18 x Nx=8, since only the emitter count sets the collector-base leakage and a wider
+unit keeps the instances, and the full extraction's cost, down. leak_probe.inc (the bench's
+measurement of the leakage into VB) follows: 0.346 nA at 125 C (was 0.174), leakcomp takes
+0.355 nA (103%).
+
+**What each step did (tempco and stability, typical unless said, 2026-12-26).**
+1. The new counts with the old string, schematic: VBE1 falls by VT ln 2 and the crossings
+   moved to 78.61 / 96.32 C; VREF over 0 to 125 C 7.65 mV (RP 31 units). RP 32 units: 0.40 mV;
+   33 units: 6.85 mV.
+2. The trips: RT1 from 54 to 50 units moved the crossings to 87.24 / 105.88 C; one whole
+   unit of RT1 moves the 105 C crossing by 2.39 C and the 85 C one by 2.16 C, one of RT2 the
+   85 C crossing by 2.20 C, so whole units cannot centre both within 0.5 C. Two short trim
+   units of the same rhigh (w 0.5 um) do: 18.6 um in RT1 and 39.8 um in RT2 (RT2 8 units and
+   the trim unit; 9 whole units put the 85 C crossing at 85.05 C with RT1's trim unit
+   absent). Schematic 85.13 / 105.13 C; the reduced extraction 85.10 / 105.10 C at typical,
+   86.31 / 106.41 C at slow, 85.42 / 105.48 C at fast; the trip bench at typical on the
+   schematic (the comparator's decisions) 85.176 / 105.147 C.
+3. M3, M4 and M6 as four units of 4u/40u each (two in series in each of two parallel
+   strings: W/L 0.1 at four times the area, about half the MOS share): the vb loop's phase
+   margin fell to 36.6 deg at fast, 125 C (45.1 at 0 C), against 66.5 deg for the old loop
+   around the new core (schematic). The c1 node carries the gates of M3, M4, M6, M7 and the
+   comparator's bias copies, 2.7 times as much gate area, and the mirror pole came down to
+   the crossover. Units of 3.2u/32u (2.6 times the area): 50.4 deg; 2.8u/28u (twice the
+   area): 56.2 deg on the schematic and 50.9 deg on the extracted core.
+4. The compensation's series resistor RZ (from c2 through the Miller capacitor to vb) moves
+   the left-half-plane zero; on the extracted core at fast, 125 C: 4500 um 50.9 deg, 5500 um
+   54.8, 6500 um 58.5, 8000 um 62.9 deg. With 8000 um (about 26 MOhm typical) the least
+   margin is 74.5 deg at typical and 81.5 at slow; VREF settles after the ramp in 221 / 350 /
+   191 us at typ / slow / fast (the start-up bench; with 4500 um and the new core 420 us at
+   slow on the schematic, against 405 before), its overshoot 37.4 / 27.3 / 22.7% (pending
+   startup-overshoot, as before).
+
+**The layout (layout/bg_core.py, finding D5).** Q1 and Q2 in eight rows (A B A B B A B A of
+the two mirror-symmetric row patterns) with dummies; each copy set split in two equal halves
+below and above the array, the upper half the mirror of the lower, every row centred on the
+array's centre line. The script prints every set's centroid offset from the pair's: 0.000 um
+in x and y for all six (row pitch 7.11 um). The string keeps its two rows and mirror-wise
+blocks; the trim units stand beside RD, RT2's centroid 0.23 slot off the centre, the others
+within 0.002 slot.
+
+**Cost.** Area 31,858 to 43,254 um^2 (215.5 x 200.8 um; the HBT block is now 26 rows, 185 um
+tall); extracted wiring 1,445 to 1,939 fF; Magic's netlist 257 devices and 2,533 capacitors
+(the reduced one 58 and 136). Collector-substrate leakage at 125 C doubles (7.6 nA a
+collector, balanced); the core's supply current is unchanged (0.1052 against 0.1058 uA at
+typical, tempco); VREF over 0 to 125 C 0.40 mV at typical, 0.40 at slow and 0.83 at fast
+(reduced extraction; 0.92 / 1.28 / 1.89 before). A full-extraction tempco run of one sample
+takes about 80 s of one core at typical.
+
+**The spread.** Ten samples before the layout (schematic, each string segment one
+resistor): 1.48 / 1.41 C sigma over seeds 1 to 10, where the old core gave 3.16 / 3.01 C on
+the full extraction. On the full extraction of the new layout, seeds 1 to 10: 1.89 / 1.76 C,
+means 85.87 / 105.77 C against the nominal 85.10 / 105.10 C (a mean of 10 samples is known
+to about 0.6 C). The 50-sample run: docs/trip-mismatch.md.
