@@ -76,7 +76,7 @@ table for each netlist source and the curves.
 | idd_analog (<= 0.6 uA) | 0.1182 uA (typ, 27 C) | supply, typ, CI run | extracted core, whole circuit with the controller's RTL |
 | idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change, on the core's schematic; not run in CI, whose bench prints the level shifters' share alone (1.28 nA) because the cells' deck still stops at some clock edges (pending, design note 44; design review D4) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
-| untrimmed trip over mismatch (plan's budget 2 C sigma since the review of the drawn core, D1) | OVER: 2.62 / 2.51 C sigma (85 / 105 C settings) over 50 samples, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7); outside 6 C: 1 of 50 samples at the 85 C setting (7), 3 at 105 C (6, 7, 15); the taps' crossing alone 2.60 / 2.48 C (pending: trip-spread); the 10-sample rows trip_spread_85 / _105 print the crossings' sigma, 3.16 / 3.01 C | make trip-mismatch (docs/trip-mismatch.md), 2026-12-25; trip_spread (witness_therm_full_core), CI run | Magic's full extraction of the core |
+| untrimmed trip over mismatch (plan's budget 2 C sigma, aim 1.5 C, mean within 0.5 C; design review D1) | 1.54 / 1.44 C sigma (85 / 105 C settings) over 50 samples, within the budget; means 85.09 / 105.08 C; worst sample 81.71 and 101.85 C (sample 10, -3.29 and -3.15 C); no sample outside 6 C (before design note 79: 2.62 / 2.51 C, 3 of 50 outside at 105 C); the taps' crossing alone 1.54 / 1.45 C, the trimmed comparator 0.13 / 0.14 C; by mismatch family over samples 1 to 10: the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the resistors 0.48 / 0.43 C; the 10-sample rows trip_spread_85 / _105 and their 3 sigma print the crossings' spread in CI | make trip-mismatch (docs/trip-mismatch.md), 2026-12-26, at d20f25d; trip_spread (witness_therm_full_core) | Magic's full extraction of the core |
 | model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 85.473 and 103.937 C at typ, against the transistors' 85.344 and 103.834 C: 0.129 and 0.103 C apart, met | model and trip, typ, CI run (the same at slow and fast within 0.14 C: docs/model.md) | model; extracted core |
 | model_trip_mismatch, stretch (<= 8 C, 10 samples at typ) | 4.885 C, worst of 10 samples (sample 8; 0.72 C the best); calibrated at 0 C and decided at the 105 C setting the trip moves by -0.91 to +0.59 C over the samples, and the periodic recalibration restores FLAG in each | model, CI run | model |
 | model_core_trip, own row (<= 6 C) | 0.873 / 1.852 / 0.961 C: the model with an ideal comparator (trips 85.643 / 86.852 / 85.961 and 104.13 / 105.43 / 104.51 C); the planted circuit fault loop_m6_short (M6 drawn with L = 36 um) moves the tap gains by 11% and the trips to about 71 and 90 C: 15.2 / 14.0 / 14.8 C, caught | model_core (witness_therm_cases), CI run; the fault's figures from `signoff sim` with the patch applied to a copy, 2026-12-26 | model |

@@ -70,7 +70,7 @@ over the three corners; a row at one corner has one figure).
 | VREF after a SEL change, from its final value (own row) | 0.070 % | 0.048 % | 0.113 % | 1 % | met | startup |
 | VREF settling from the core's zero-current state, supply up (own row) | 283.0 us | 175.4 us | 399.6 us | 500 us | met | held_start |
 | VREF's ripple with the comparator clocked (own row) | 0.045 mV | 0.045 mV | 0.130 mV | 0.5 mV | met | kick |
-| untrimmed trip sigma over 50 samples (plan's budget 2 C) | 2.62 / 2.51 C (85 / 105 C) | | | plan: 2 C | OVER (pending trip-spread) | make trip-mismatch, 2026-12-25, Magic's full extraction |
+| untrimmed trip sigma over 50 samples (plan's budget 2 C) | 1.54 / 1.44 C (85 / 105 C); means 85.09 / 105.08 C; worst 81.71 / 101.85 C (sample 10); none outside 6 C | | | plan: 2 C | met | make trip-mismatch, 2026-12-26, Magic's full extraction |
 
 At the crossings of the passives against the HBTs the trip misses 6 C at three of four
 points (91.987 / 111.16 C at res bcs with hbt wcs, 98.407 C at res wcs with hbt bcs at the
@@ -155,7 +155,7 @@ the level shifters add a few nA in operation (0.118 uA in all at 27 C, typical).
 
 ![bg_core layout](figures/bg_core_layout.png)
 
-bg_core as drawn (layout/bg_core.py from the kit's KLayout PCells): 204.4 x 155.9 um.
+bg_core as drawn (layout/bg_core.py from the kit's KLayout PCells): 215.5 x 200.8 um, 43,254 um^2.
 
 ## Limits of this release
 

@@ -32,9 +32,9 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | L6 | the trip bench decides while the input still drifts | v(inp) - v(inn) read before each decision; a run fails if it moves by more than 0.3 mV or its decisions disagree (note 67) | trip at three corners (move85_mv, move105_mv) | CI run of 2026-12-25 (ebfa970): trips 84.51 / 104.42 C (typ), 85.74 / 105.75 C (slow), 84.80 / 104.79 C (fast), all met; the input moved at most 0.013 mV across a run's decisions; the same trips since the controller clocks the comparator in the decision cycles only (note 71) |
 | L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71. CI run of 2026-12-25 (6bfbd33, bg_core drawn and its own configuration added, the core's HBTs as Nx=4 units, the kick bench's largest step 0.25 us): 24.5 min and 178.5 CPU-min, within 30 and 180 with little to spare; with the extracted core in every bench CI would not hold it (note 74); CI run of 2026-12-26 (1c6b385), with the model's bench (11 runs), the controller's flow and bench and model_core added: 20.9 minutes and 154.8 CPU-minutes (design note 78) |
 | L8 | the 1.2 V current has no figure | the controller's kit cells in their own deck (trapezoidal, its own tolerances), replaying the cmp and vld of a whole-circuit run, plus the level shifters' low side from that run (note 44) | supply at typical (ivddl_na, ivddl_cells_na, ivddl_ls_na) | session run (make supply-logic, 2026-12-25, before the comparator's last change): 79.9 nA (cells 75.6, level shifters 4.3) against 50: unmet, pending (the clock input stage and buffer of the controller); the CI run prints the level shifters' share alone, 1.29 nA |
-| D1 | the untrimmed trip misses 6 C over mismatch | not built here: more Q1 and Q2 instances, M3, M4 and M6 as interleaved units, the 105 C mean re-centred (the plan's budget is now 2 C sigma, aim 1.5 C) | make trip-mismatch (50 samples, typical, Magic's full extraction, docs/trip-mismatch.md); the 10-sample rows trip_spread_85 / _105 in CI (signoff/witness_therm_full_core.toml) | make trip-mismatch of 2026-12-25 on Magic's full extraction (its own configuration, signoff/trip_mismatch/): 2.62 / 2.51 C sigma at the 85 / 105 C settings, means 85.17 / 103.67 C, worst samples 78.39 and 97.18 C (sample 7): over the 2 C budget, as the review found; open (pending: trip-spread) |
+| D1 | the untrimmed trip misses 6 C over mismatch | Q1 16 x Nx=1 and Q2 32 x Nx=4 (3.1% on the area ratio, was 4.3%), the balance devices (26 on c1, 32 on tt) and replica sets (18 x Nx=8 each) scaled with them; M3, M4 and M6 four units of 2.8u/28u each (twice the area; four times cost the vb loop 30 deg through the c1 pole), RZ 8000 um; RP 32 units, and two trim units (18.6 um in RT1, 39.8 um in RT2) that centre both trips between whole units (design note 79) | make trip-mismatch (50 samples, typical, Magic's full extraction, docs/trip-mismatch.md, with the split by mismatch family over samples 1 to 10); the 10-sample rows trip_spread_85 / _105 and their 3 sigma in CI (signoff/witness_therm_full_core.toml) | make trip-mismatch of 2026-12-26 (at d20f25d): 1.54 / 1.44 C sigma at the 85 / 105 C settings (budget 2 C; aim 1.5 C), means 85.09 / 105.08 C, worst sample 81.71 and 101.85 C (sample 10), no sample outside 6 C; by family (samples 1 to 10) the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the resistors 0.48 / 0.43 C; comp_offset worst of the 50 samples 1.0625 mV. Before: 2.62 / 2.51 C, means 85.17 / 103.67 C, 3 of 50 outside 6 C |
 | D2 | the crossings' figures are stale; the held start never ran there | make crossings on the extracted core (reduced form), held start added with its row held_start_settle; R8 above | make crossings of 2026-12-26 (docs/crossings.md) | every bench ran at the three crossing corners. Met: tempco (VREF flat within 1.76 / 7.57 / 4.40 mV at fast 2.0 V / res bcs with hbt wcs / res wcs with hbt bcs), stability (61.4 / 64.1 / 76.6 deg at 125 C; at res wcs with hbt bcs it first failed to find its 125 C operating point, mended by the schematic's selft = 0 in the reduction, design note 76), start-up (VREF settled in 184.8 / 237.8 / 363.0 us, calibration done at 1500.1 us), held start (178.8 / 154.0 / 426.6 us, row 500), kick (ripple 0.062 / 0.046 / 0.062 mV), offset (0.69 / 0.44 / 0.44 mV after trim), trip at fast 2.0 V (errors 0.83 / 0.62 C). Missed: the trip at the passives-against-HBTs crossings (R8) |
 | D3 | the trim's bias has not settled when the search tests its top bits (slow, cold) | not built here; the claims that said it settles (cells/comparator.spice, docs/controller.md) now give the review's figures | a bias-up bench at three corners and the offset search from the power-up ramp with a planted 14.5-step offset at slow (not built) | open (pending: trim-settling): one unit at 37%, 84%, 97.7% of its final current at the sign, bit 4 and bit 3 decisions at ss, 2.0 V, 0 C (the review's run) |
 | D4 | the 1.2 V current is over its limit and CI never measures it | not built here: a clock input stage that draws little crossing current on slow edges, the clock gated off the registers that hold still, a cells' deck robust enough for CI | the supply bench at typ in CI with the cells | open (pending: idd_logic): 79.9 nA where measured (make supply-logic, before the comparator's last change) |
-| D5 | the copies that must track the pair sit at the array's ends | not built here: the replica and balance sets split about the pair, the layout script printing each set's centroid offset | layout/bg_core.py | open (pending: copies-centroid); the README's Layout section now says where the sets are drawn |
+| D5 | the copies that must track the pair sit at the array's ends | Q1 and Q2 in eight mirror-symmetric rows (A B A B B A B A) with dummies; each copy set (balance on c1 and tt, replica sets B and A) split in two equal halves below and above the array, the upper the mirror of the lower, every row centred on the array's centre line; layout/bg_core.py prints each set's centroid offset from the pair's (design note 79) | layout/bg_core.py (`make layout`), signoff/bg_core.toml (DRC, LVS) | `make layout` of 2026-12-26: Q1, Q2, balance c1, balance tt, replica A and replica B all at 0.000 um from the pair's centroid in x and y (row pitch 7.11 um); DRC zero, LVS 148 devices and 11 ports matched, the planted layout fault caught; the README's Layout section says what is drawn; M5a beside M5 waits for bg_loop's layout |
 | D6 | every locked row still simulated the core's schematic | layout/reduce_extraction.py (`make reduced`): Magic's extraction with the dummies dropped, the cut-off balance and replica sets merged with m (Q1's and Q2's units stay separate instances, each its own mismatch draw), couplings under 1 fF grounded on both sides, each string segment's units merged with their heads kept (rzspec summed), the schematic's selft = 0 carried; both models configurations name it in bg_core's `extracted` key; mismatch samples of the core run on Magic's full extraction (design note 76) | the reduction's rows reduction_vref and reduction_trip (tempco's DC walk on both netlists, signoff/witness_therm_full_core.toml); every row of both models configurations at three corners | CI run of 2026-12-26 (139e82e, 17.4 minutes, 123.0 CPU-minutes): every bench of both models configurations on the reduced extraction at three corners, every row met but those pending (idd_logic unmeasured in CI; logic_bench, flow rows and the model's goals not built); reduction_vref 0.0033 / 0.0033 / 0.0035 mV, reduction_trip 0.0002 / 0.0003 / 0.0005 C (limits 0.1 mV, 0.05 C); trips 85.344 / 86.584 / 85.653 C and 103.834 / 105.162 / 104.209 C. Three forms failed first (design note 76): the string merged without its heads (crossings 0.046 C off at fast), the HBTs with the kit's selft = 1 (stability at a crossing found no operating point at 125 C), Q1 and Q2 merged with m (a mismatch sample of comp_offset settled at VREF 0.887 V) |

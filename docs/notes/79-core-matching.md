@@ -70,4 +70,21 @@ takes about 80 s of one core at typical.
 resistor): 1.48 / 1.41 C sigma over seeds 1 to 10, where the old core gave 3.16 / 3.01 C on
 the full extraction. On the full extraction of the new layout, seeds 1 to 10: 1.89 / 1.76 C,
 means 85.87 / 105.77 C against the nominal 85.10 / 105.10 C (a mean of 10 samples is known
-to about 0.6 C). The 50-sample run: docs/trip-mismatch.md.
+to about 0.6 C).
+
+**The walk stopped.** The first `make trip-mismatch` on the new core (2026-12-26) lost 2 of
+50 tempco samples (18 and 28): the DC walk stopped at 24 C ("timestep too small" at a Q1
+unit after ngspice's gmin and source stepping failed), and the deck printed no figure. The
+point exists: with more Newton iterations a point (`.option itl2`, default 50) sample 28
+passed with 200 and both with 1000, their walks agreeing with the settled transients within
+1.6 uV. benches/tempco.sp and tempco_nocomp.sp now take itl2 = 1000; the walk's checks are
+unchanged and still judge every point.
+
+**The 50 samples** (`make trip-mismatch` at d20f25d, 2026-12-26, docs/trip-mismatch.md):
+trip sigma 1.54 / 1.44 C at the 85 / 105 C settings (budget 2 C; the aim of 1.5 C met at the
+105 C setting and missed by 0.04 C at 85 C, within the sigma's 10% standard error), means
+85.09 / 105.08 C, worst sample 81.71 and 101.85 C (sample 10), none outside 6 C. Split by
+family over samples 1 to 10: the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the
+resistors 0.48 / 0.43 C. The HBTs still set it: a further halving of their share needs about
+four times the instances (Q1 64, Q2 128), with the balance and replica sets and the area
+following; not taken.
