@@ -14,7 +14,7 @@
 * 0.1 mV), tt at least 0.1 V above e (M6 only sources into tt), no 1 C step of VB that
 * departs from the mean of its neighbours' by more than 20 uV (a jump to another solution;
 * a mismatch sample's VB may be steep but is smooth, design note 16); and the DC point
-* against a settled transient (3 ms start-up) at 0, 27 and 125 C, within 0.1 mV. A point that fails stops the deck with an error, and no
+* against a settled transient (1.5 ms start-up) at 0, 27 and 125 C, within 0.1 mV. A point that fails stops the deck with an error, and no
 * figure is printed.
 * gmin = 1e-15 S: with ngspice's default 1e-12 S across every junction, the replica and
 * base-node leakage at low temperature is the simulator's conductance, not the model's

@@ -4,10 +4,14 @@
 *   the start-up, the compensation and the tapmux, and the lists nsn (nodes) and nsp
 *   (their parameters), in the same order;
 *   the shell variable ilc_expr: the current that leakcomp takes out of vb.
-* Steps: start-up transients from zero (10 us ramp, 3 ms) at 125, 27 and 0 C give the
+* Steps: start-up transients from zero (10 us ramp, 1.5 ms) at 125, 27 and 0 C give the
 * settled state; the 0 C one seeds the node set; Newton converges from it at 0 C and
 * `dc temp 0 125 1` walks up, each point from the last. The checks below must all pass,
-* or the deck prints an error and no figure.
+* or the deck prints an error and no figure. The transients run 1.5 ms (3 ms before design
+* note 79): VB settles within about 0.4 ms at every corner, and at 1.5 ms the DC walk met the
+* settled transients within 5.3 uV at slow and fast (reduced extraction) and 3.6 uV in mismatch
+* sample 1 of the full extraction at typ (within 1.2 uV at 3 ms), the limit being 0.1 mV; the
+* transients were two thirds of a full-extraction run's time.
 .control
 let trt = vector(3)
 let trt[0] = 125
@@ -21,7 +25,7 @@ while j lt 3
   reset
   let tk = trt[j]
   set temp = $&tk
-  tran 1u 3m uic
+  tran 1u 1.5m uic
   let n = length(v(vb)) - 1
   let t1 = v(vb)[n]
   let const.trvb[j] = t1

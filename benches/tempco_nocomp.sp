@@ -15,7 +15,7 @@
 * `dc temp 0 125 1` walks the 1 C grid, each point from the last. Each point is checked:
 * the drop across the tapmux's isolation resistor (no current but leakage, so under
 * 0.1 mV), tt at least 0.1 V above e (M6 only sources into tt), no step in VB between
-* neighbours of more than 0.2 mV; and the DC point against a settled transient (3 ms start-up) at 0, 27
+* neighbours of more than 0.2 mV; and the DC point against a settled transient (1.5 ms start-up) at 0, 27
 * and 125 C, within 0.1 mV. A point that fails stops the deck with an error, and no
 * figure is printed.
 * gmin = 1e-15 S: with ngspice's default 1e-12 S across every junction, the replica and

@@ -353,7 +353,7 @@ def params_svh(p):
     return "\n".join(out) + "\n"
 
 
-MODEL_FIGURES = ("t85_c", "t105_c", "flips", "noise_band85_c", "noise_band105_c", "t105_cal0_c",
+MODEL_FIGURES = ("t85_c", "t105_c", "flips", "code_flips", "noise_band85_c", "noise_band105_c", "t105_cal0_c",
                  "cal0_shift_c", "recal_hold_c", "recal_restores", "model_done")
 
 
@@ -449,7 +449,7 @@ def main(argv=None):
         print("model: %s" % e, file=sys.stderr)
         return 1
     if out["flips"] != 0:
-        print("model: FLAG returned to 0 above the trip %d times without noise" % out["flips"],
+        print("model: FLAG fell back to 0 above the trip %d times at one trim code without noise" % out["flips"],
               file=sys.stderr)
         return 1
     print("# the model (model/wt_model.sv in Icarus), its parameters from this run's block runs "
@@ -484,6 +484,11 @@ def main(argv=None):
         print("vos0_mv = %.4f" % vos0)
     print("t85_c = %.3f" % out["t85_c"])
     print("t105_c = %.3f" % out["t105_c"])
+    if out["code_flips"]:
+        print("# FLAG fell back to 0 %d times above the trip where the calibration took another trim code: "
+              "a residual at a half-step boundary near the trip (the trip is the first rise)"
+              % out["code_flips"])
+    print("code_flips = %d" % out["code_flips"])
     if p["NOISE_UV"] > 0:
         print("noise_band85_c = %.3f" % out["noise_band85_c"])
         print("noise_band105_c = %.3f" % out["noise_band105_c"])

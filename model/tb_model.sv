@@ -9,8 +9,12 @@
 //    a power-up (reset held 2 cycles, released), the controller's calibration at that
 //    temperature, READY, then two trip decisions; FLAG after the second. The trip is the
 //    middle of the first 0.01 C step where FLAG goes from 0 to 1 (as the transistor trip
-//    bench brackets it). Any later return of FLAG to 0 counts in `flips` (it must be 0
-//    without noise).
+//    bench brackets it). A later fall of FLAG to 0 with the same trim code as at the step
+//    before counts in `flips` (it must be 0 without noise: at a fixed trim the decision
+//    rises with temperature once); a fall where the calibration found another code counts
+//    in `code_flips`: a part whose trimmed residual sits at a half-step boundary near its
+//    trip takes one code or the next as the temperature moves, and its trip moves by up to
+//    a step between them (as the circuit's does when it recalibrates).
 // 2. The same sweep on a second copy of the IP whose comparator has the noise estimate
 //    (a seeded normal draw a decision): noise_band_c is the width of the band where its
 //    FLAG is not yet steady (last temperature with FLAG = 0 less the first with FLAG = 1;
@@ -77,11 +81,13 @@ module tb_model;
   endtask
 
   task automatic sweep(input bit s, input real lo, input real hi, output real trip,
-                       output int flips, output real band);
+                       output int flips, output int code_flips, output real band);
     real t, first1, last0;
     bit  prev, seen1;
+    logic [5:0] code, prev_code;
     trip = -1.0;
     flips = 0;
+    code_flips = 0;
     seen1 = 1'b0;
     prev = 1'b0;
     first1 = 1e9;
@@ -89,6 +95,7 @@ module tb_model;
     for (int k = 0; lo + k * DT_SWEEP <= hi; k++) begin
       t = lo + k * DT_SWEEP;
       power_up(t, s);
+      code = {dut.trs, dut.tr};
       if (k == 0 && flag !== 1'b0) begin
         $display("model_failed: FLAG = %b at the window's cold end, %.2f C (SEL %0d)", flag, t, s);
         $fatal(1);
@@ -96,8 +103,12 @@ module tb_model;
       if (flag === 1'b1 && !seen1) begin
         trip = t - DT_SWEEP / 2.0;
         seen1 = 1'b1;
-      end else if (seen1 && flag !== prev) flips++;
+      end else if (seen1 && prev === 1'b1 && flag !== 1'b1) begin
+        if (code === prev_code) flips++;
+        else code_flips++;
+      end
       prev = flag;
+      prev_code = code;
       if (flag_n === 1'b1 && t < first1) first1 = t;
       if (flag_n === 1'b0) last0 = t;
     end
@@ -109,12 +120,12 @@ module tb_model;
   endtask
 
   real t85, t105, band85, band105, t_cal0, t_hold;
-  int  flips85, flips105, cycles;
+  int  flips85, flips105, cflips85, cflips105, cycles;
   bit  want;
 
   initial begin
-    sweep(1'b0, P_LO85, P_HI85, t85, flips85, band85);
-    sweep(1'b1, P_LO105, P_HI105, t105, flips105, band105);
+    sweep(1'b0, P_LO85, P_HI85, t85, flips85, cflips85, band85);
+    sweep(1'b1, P_LO105, P_HI105, t105, flips105, cflips105, band105);
 
     // calibrated at 0 C, decided while the temperature rises
     power_up(0.0, 1'b1);
@@ -141,6 +152,7 @@ module tb_model;
     $display("t85_c = %.3f", t85);
     $display("t105_c = %.3f", t105);
     $display("flips = %0d", flips85 + flips105);
+    $display("code_flips = %0d", cflips85 + cflips105);
     $display("noise_band85_c = %.3f", band85);
     $display("noise_band105_c = %.3f", band105);
     $display("t105_cal0_c = %.3f", t_cal0);

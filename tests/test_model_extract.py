@@ -410,6 +410,7 @@ def test_parse_model_complete_output():
     assert out["t85_c"] == pytest.approx(85.345)
     assert out["t105_c"] == pytest.approx(104.615)
     assert out["flips"] == 0
+    assert out["code_flips"] == 0
     assert out["noise_band85_c"] == pytest.approx(0.12)
     assert out["noise_band105_c"] == pytest.approx(0.09)
     assert out["t105_cal0_c"] == pytest.approx(104.88)
@@ -424,7 +425,8 @@ def test_parse_model_complete_output():
     (lambda s: "model_failed: READY did not rise within 40 cycles at 86.00 C, SEL 0\n" + s,
      "READY did not rise"),
     (lambda s: s.replace("t105_c = 104.615\n", ""), "t105_c 0 times"),
-    (lambda s: s.replace("flips = 0\n", "flips = 0\nflips = 0\n"), "flips 2 times"),
+    (lambda s: s.replace("\nflips = 0\n", "\nflips = 0\nflips = 0\n"), "printed flips 2 times"),
+    (lambda s: s.replace("code_flips = 0\n", ""), "code_flips 0 times"),
     (lambda s: s.replace("t85_c = 85.345", "t85_c = 85.3x5"), "t85_c"),
     (lambda s: s.replace("t85_c = 85.345", "t85_c = 85.345 C"), "t85_c 0 times"),
     (lambda s: s.replace("model_done = 1", "model_done = 0"), "did not finish"),
@@ -535,3 +537,28 @@ def test_model_doubled_tap_gain_trips_far_from_the_setting(tmp_path):
     for s in (85, 105):
         assert out["t%d_c" % s] == pytest.approx(crossing(doubled, s), abs=SWEEP_TOL_C)
         assert out["t%d_c" % s] < s - 50.0
+
+
+# A part whose trimmed residual sits at a half-step boundary near its trip: the parameters
+# that model/extract.py fitted for mismatch sample 5 at typ (the CI run of 6a19476,
+# 2026-12-26). Its raw offset, -1.375 mV, is one step of 1.343 mV at 95 C scaled by the
+# step's TC to about 103.5 C, where its 105 C tap trips: the calibration below that
+# temperature takes one code and above it the next, so FLAG, first up at 103.467 C, falls
+# back once when the code changes and rises again. That fall is a code flip, not a flip.
+SAMPLE5 = dict(VG0=1.02162347469, VBE1_R=0.497743948174, ETA=2.15513984704, NEFF=8.79664908552,
+               G85=5.8254032148, GTC85=0.000171621352268, G105=4.96680287602,
+               GTC105=0.000171635569232, TM_C=95.0, VOS_MV=-1.375, STEP_MV=1.34375,
+               STEP_TC=0.00271490185636, NOISE_UV=0.0, LO85=80.4802006881, HI85=86.4802006881,
+               LO105=100.702002538, HI105=106.702002538, SEED=5)
+
+
+@needs_icarus
+def test_model_code_change_at_the_trip_is_a_code_flip(tmp_path):
+    out = ex.run_model(tmp_path, SAMPLE5)
+    assert out["flips"] == 0
+    assert out["code_flips"] == 1
+    assert out["t105_c"] == pytest.approx(103.467, abs=0.001)
+    assert out["t85_c"] == pytest.approx(83.285, abs=0.001)
+    # without the step's TC the code holds over the window: no flip of either kind
+    out = ex.run_model(tmp_path, dict(SAMPLE5, STEP_TC=0.0))
+    assert out["flips"] == 0 and out["code_flips"] == 0

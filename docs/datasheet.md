@@ -160,7 +160,6 @@ bg_core as drawn (layout/bg_core.py from the kit's KLayout PCells): 215.5 x 200.
 ## Limits of this release
 
 UNMET or open (signoff/pending): the 1.2 V current (80 nA against 50); the trip at the
-passives-against-HBTs crossings; the untrimmed trip's sigma over mismatch against the
-plan's 2 C; VREF's overshoot at power-up; the trim's bias settling in the cold before the
-search's top bits; the leakage compensation is an NMOS replica mirror, not the
-specification's PMOS one; the replicas' centroid.
+passives-against-HBTs crossings (not rerun on the present core); VREF's overshoot at
+power-up; the trim's bias settling in the cold before the search's top bits; the leakage
+compensation is an NMOS replica mirror, not the specification's PMOS one.

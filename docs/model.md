@@ -63,7 +63,13 @@ Each run includes the corner's models with the sample's seed ($SIGNOFF_HEADER) a
    equations' own crossing; at each one a power-up, the controller's calibration at that
    temperature (as the transistor trip bench does), READY, two trip decisions, FLAG. The trip
    is the middle of the first step where FLAG goes from 0 to 1; FLAG falling again above it
-   (`flips`) fails the bench.
+   at the trim code of the step before (`flips`: at a fixed trim the decision rises once)
+   fails the bench. A fall where the calibration took another code (`code_flips`, printed)
+   is the part's own: a trimmed residual at a half-step boundary near the trip takes one
+   code below a temperature and the next above it, because the step changes with
+   temperature, and the trip moves by up to a step between them. Mismatch sample 5 at typ
+   (CI run of 6a19476) does this at its 105 C trip (103.467 C, one code flip); the first
+   form of the count took it for a failure (design note 79).
 2. The same on a copy with the comparator's noise: noise_band_c is the width of the band where
    FLAG is not yet steady.
 3. Calibrated at 0 C, decided at the 105 C setting: the temperature rises 0.02 C a cycle with

@@ -80,6 +80,18 @@ passed with 200 and both with 1000, their walks agreeing with the settled transi
 1.6 uV. benches/tempco.sp and tempco_nocomp.sp now take itl2 = 1000; the walk's checks are
 unchanged and still judge every point.
 
+**The model's flip count.** In the CI run of 6a19476 the model's mismatch sample 5 (typ)
+stopped with "FLAG returned to 0 above the trip 2 times without noise", so the stretch row
+model_trip_mismatch printed nothing. Its fitted comparator (raw offset -1.375 mV, step
+1.344 mV at 95 C with +0.27 %/K) sits one step from zero where the step has grown to
+1.375 mV, about 103.5 C: at its 105 C trip. The sweep calibrates at each temperature, so
+below that temperature the search keeps one code and above it the next; FLAG rose at
+103.467 C, fell when the code changed and rose again. That is the part's own behaviour at
+a recalibration, not a fault of the model, and the count took it for one: tb_model.sv now
+counts a fall at the same code as the step before in `flips` (still a failure) and a fall
+where the code changed in `code_flips` (printed). The sample: flips 0, code_flips 1
+(tests/test_model_extract.py keeps its parameters as a case).
+
 **The 50 samples** (`make trip-mismatch` at d20f25d, 2026-12-26, docs/trip-mismatch.md):
 trip sigma 1.54 / 1.44 C at the 85 / 105 C settings (budget 2 C; the aim of 1.5 C met at the
 105 C setting and missed by 0.04 C at 85 C, within the sigma's 10% standard error), means
