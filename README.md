@@ -36,7 +36,7 @@ kick_ripple and kick_shift, limit 0.5 mV).
 
 Every figure names the run that made it and whether it comes from the schematic, the
 model or an extracted layout. "CI run" is `.ci/run` on a clean clone on 2026-12-26 (8
-cores, commit 1c6b385: 20.9 minutes, 154.8 CPU-minutes); its `signoff run` prints every row (tables in
+cores, commit a124383: 24.3 minutes, 178.9 CPU-minutes); its `signoff run` prints every row (tables in
 build/signoff/NAME/spec/table.md). bg_core is drawn (see Layout), and every bench of the
 models configurations simulates its extraction in a reduced form (layout/reduce_extraction.py,
 design note 76), with the other blocks, which are not drawn yet, as schematics: "extracted
@@ -52,39 +52,40 @@ table for each netlist source and the curves.
 | row (limit) | figure | run | source |
 |---|---|---|---|
 | bg_core DRC, LVS | zero errors in the kit's deck; LVS: 142 HBTs, M5a and the string's five resistors (101 units and two trim units merged in series) and 11 ports match; the planted layout fault (a Q1 wired as a Q2) caught by LVS | bg_core.toml, CI run | extracted layout |
-| core_vref_tc, own row (<= 12 mV) | 0.92 / 1.28 / 1.89 mV (VREF over 0 to 125 C; the loop, leakage compensation and start-up as schematics) | core_tempco (bg_core.toml), CI run | Magic's full extraction of the core |
-| reduction_vref, reduction_trip, own rows (<= 0.1 mV, <= 0.05 C) | the reduced against Magic's full extraction in tempco's DC walk: VREF within 0.0033 / 0.0033 / 0.0035 mV over 0 to 125 C, the taps' crossings within 0.0002 / 0.0003 / 0.0005 C | reduction (witness_therm_full_core), CI run | both extractions of the core |
-| function_typ, trip error at typical (<= 6 C) | 1.166 C (trip at 85.344 C for 85 C, 103.834 C for 105 C; 0.2 C brackets) | trip, typ, CI run | extracted core, whole circuit with the controller's RTL |
-| trip_85, trip_105 (<= 6 C, every corner) | trips 85.344 / 86.584 / 85.653 C and 103.834 / 105.162 / 104.209 C; two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.018 mV across a run's decisions (limit 0.3 mV). About 0.1 C of each is ngspice's default gmin in the whole-circuit benches: at typ the trip's DC prediction crosses at 85.544 C, and at 85.645 C with gmin 1e-15 S (design note 76) | trip, CI run | extracted core, whole circuit |
-| vref_tc (<= 12 mV) | 0.924 / 1.280 / 1.887 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | extracted core |
-| vref_tc_typ, stretch (<= 5 mV) | 0.924 mV | tempco, typ, CI run | extracted core |
-| ptat_linearity (<= 15%) | 1.91 / 1.89 / 1.90 % | tempco, CI run | extracted core |
-| vce_max (<= 1.3 V) | 0.947 / 0.712 / 1.176 V | tempco, CI run | extracted core |
-| vbc_forward (<= 0.3 V) | -0.381 / -0.144 / -0.610 V (reverse biased) | tempco, CI run | extracted core |
-| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.931 / 1.291 / 1.900 mV and 1.92 / 1.89 / 1.92 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | extracted core |
-| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.174 / 0.158 / 0.183 nA; taken by leakcomp, the NMOS replica mirror, 0.179 / 0.169 / 0.192 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | extracted core |
-| loop_pm (>= 45 deg) | 80.4 / 77.8 / 71.1 (typ at 0 / 27 / 125 C), 87.1 / 84.6 / 78.6 (slow), 71.3 / 68.8 / 61.5 deg (fast): all nine points | stability, CI run | extracted core |
-| vref_settle (<= 500 us) | 304 / 414 / 178 us, against the run's final value 1.0268 / 1.0281 / 1.0301 V (drift in the last cycle -0.20 / -0.24 / +0.01 mV); overshoot at power-up 36 / 25 / 23 % (open: pending startup-overshoot) | startup, CI run | extracted core, whole circuit |
+| core_vref_tc, own row (<= 12 mV) | 0.40 / 0.40 / 0.84 mV (VREF over 0 to 125 C; the loop, leakage compensation and start-up as schematics) | core_tempco (bg_core.toml), CI run | Magic's full extraction of the core |
+| reduction_vref, reduction_trip, own rows (<= 0.1 mV, <= 0.05 C) | the reduced against Magic's full extraction in tempco's DC walk: VREF within 0.0056 / 0.0056 / 0.0053 mV over 0 to 125 C, the taps' crossings within 0.0001 / 0.0003 / 0.0010 C | reduction (witness_therm_full_core), CI run | both extractions of the core |
+| function_typ, trip error at typical (<= 6 C) | 0.312 C (trip at 84.688 C for 85 C, 104.710 C for 105 C; 0.2 C brackets) | trip, typ, CI run | extracted core, whole circuit with the controller's RTL |
+| trip_85, trip_105 (<= 6 C, every corner) | trips 84.688 / 85.953 / 84.994 C and 104.710 / 106.067 / 105.093 C (the string re-centred with two trim units, design note 79); two whole-circuit runs a setting and corner; the comparator's input moved by at most 0.028 mV across a run's decisions (limit 0.3 mV). The trip lies 0.4 C below tempco's DC crossing at typ (85.10 / 105.10 C): ngspice's default gmin in the whole-circuit benches (about 0.1 C, design note 76) and the comparator's decisions | trip, CI run | extracted core, whole circuit |
+| vref_tc (<= 12 mV) | 0.398 / 0.400 / 0.833 mV (0 to 125 C on a 1 C grid, from the true DC point) | tempco, CI run | extracted core |
+| vref_tc_typ, stretch (<= 5 mV) | 0.398 mV | tempco, typ, CI run | extracted core |
+| ptat_linearity (<= 15%) | 1.88 / 1.81 / 1.82 % | tempco, CI run | extracted core |
+| vce_max (<= 1.3 V) | 0.934 / 0.699 / 1.163 V | tempco, CI run | extracted core |
+| vbc_forward (<= 0.3 V) | -0.385 / -0.147 / -0.613 V (reverse biased) | tempco, CI run | extracted core |
+| vref_tc_nocomp, ptat_linearity_nocomp (printed) | 0.381 / 0.366 / 0.844 mV and 1.88 / 1.83 / 1.83 %: the compensation changes little in this kit (review R3) | tempco_nocomp, CI run | extracted core |
+| base-node leakage at 125 C, and the compensation's current (gmin 1e-15 S) | into VB 0.346 / 0.313 / 0.363 nA (twice the old core's: Q1 and Q2 hold twice the emitters); taken by leakcomp, the NMOS replica mirror, 0.355 / 0.334 / 0.379 nA. The specification's PMOS replica mirror, built with an amplifier, copied within 1.1 % but its DC state in the cold did not converge over mismatch, so it is kept out (design note 68; pending: leakcomp-pmos) | tempco, CI run | extracted core |
+| loop_pm (>= 45 deg) | 77.8 / 77.2 / 74.5 (typ at 0 / 27 / 125 C), 81.5 / 82.7 / 82.4 (slow), 69.6 / 67.8 / 62.9 deg (fast): all nine points (RZ 8000 um for the mirror's larger units, design note 79) | stability, CI run | extracted core |
+| vref_settle (<= 500 us) | 221 / 350 / 191 us, against the run's final value 1.0251 / 1.0264 / 1.0273 V (drift in the last cycle -0.21 / -0.22 / -0.00 mV); overshoot at power-up 37 / 27 / 23 % (open: pending startup-overshoot) | startup, CI run | extracted core, whole circuit |
 | cal_done (<= 2000 us) | 1500 us at every corner | startup, CI run | extracted core, whole circuit |
-| sel_change_vref, own row (<= 1%) | VREF within 0.070 / 0.048 / 0.113 % of its final value after a SEL change | startup, CI run | extracted core, whole circuit |
-| held_start_settle, own row (<= 500 us) | 283.0 / 399.6 / 175.4 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it (faults 1 of 1) | held_start (witness_therm_cases), CI run | extracted core, core blocks |
-| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.045 / 0.059 / 0.130 mV; mean shift 0.0012 / 0.0077 / 0.0003 mV; inp - inn at the decisions within 0.0036 / 0.036 / 0.0037 mV of idle (was 10 mV of ripple, review L2); largest step 0.25 us (design note 75) | kick (witness_therm_cases), CI run | extracted core |
-| comp_offset (<= 1.5 mV, 10 samples) | 0.6875 / 0.4375 / 0.8125 mV, worst of 10 mismatch samples (bracketed to 1/8 mV); 1.0625 mV worst of 50 samples at typ on Magic's full extraction (make trip-mismatch) | offset, CI run | extracted core (Q1's and Q2's units each their own draw; design note 76) |
-| comp_offset_raw (printed) | 0.06 to 8.31 mV over the 30 samples of the three corners | offset, CI run | extracted core |
+| sel_change_vref, own row (<= 1%) | VREF within 0.082 / 0.062 / 0.119 % of its final value after a SEL change | startup, CI run | extracted core, whole circuit |
+| held_start_settle, own row (<= 500 us) | 385.6 / 341.8 / 154.4 us from the core's zero-current state with the supply up (design note 69); the planted fault that disables the start-up's pull fails it (faults 1 of 1) | held_start (witness_therm_cases), CI run | extracted core, core blocks |
+| kick_ripple, kick_shift, own rows (<= 0.5 mV) | VREF's ripple with the comparator clocked against idle 0.061 / 0.036 / 0.132 mV; mean shift 0.0007 / 0.0060 / 0.0003 mV; inp - inn at the decisions within 0.0039 / 0.046 / 0.018 mV of idle (was 10 mV of ripple, review L2); largest step 0.25 us (design note 75) | kick (witness_therm_cases), CI run | extracted core |
+| comp_offset (<= 1.5 mV, 10 samples) | 0.4375 / 0.5625 / 0.6875 mV, worst of 10 mismatch samples (bracketed to 1/8 mV); 1.0625 mV worst of 50 samples at typ on Magic's full extraction (make trip-mismatch) | offset, CI run | extracted core (Q1's and Q2's units each their own draw; design note 76) |
+| comp_offset_raw (printed) | 0.06 to 4.81 mV over the 30 samples of the three corners | offset, CI run | extracted core |
 | half_unit_residue, own row (<= 1.5 mV) | 0.563 / - / 0.563 mV for a planted +4.95-step offset | half_case (witness_therm_cases), CI run | extracted core |
-| comp_noise (printed) | 197.1 / 187.7 / 227.3 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise and the hold capacitors' sampled noise added in power | comp_noise, CI run | extracted core |
-| idd_analog (<= 0.6 uA) | 0.1182 uA (typ, 27 C) | supply, typ, CI run | extracted core, whole circuit with the controller's RTL |
+| comp_noise (printed) | 197.4 / 188.3 / 226.5 uV rms: an estimate from .noise at the decision bias, 100 Hz to 50 kHz, the comparator's own noise and the hold capacitors' sampled noise added in power | comp_noise, CI run | extracted core |
+| idd_analog (<= 0.6 uA) | 0.1185 uA (typ, 27 C; the plan's 250 nA) | supply, typ, CI run | extracted core, whole circuit with the controller's RTL |
 | idd_logic (<= 50 nA) | UNMET where measured: 79.9 nA (the controller's kit cells 75.6 nA, level shifters 4.3 nA), `make supply-logic`'s bench on 2026-12-25 before the comparator's last change, on the core's schematic; not run in CI, whose bench prints the level shifters' share alone (1.28 nA) because the cells' deck still stops at some clock edges (pending, design note 44; design review D4) | supply, typ | schematic |
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
-| untrimmed trip over mismatch (plan's budget 2 C sigma, aim 1.5 C, mean within 0.5 C; design review D1) | 1.54 / 1.44 C sigma (85 / 105 C settings) over 50 samples, within the budget; means 85.09 / 105.08 C; worst sample 81.71 and 101.85 C (sample 10, -3.29 and -3.15 C); no sample outside 6 C (before design note 79: 2.62 / 2.51 C, 3 of 50 outside at 105 C); the taps' crossing alone 1.54 / 1.45 C, the trimmed comparator 0.13 / 0.14 C; by mismatch family over samples 1 to 10: the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the resistors 0.48 / 0.43 C; the 10-sample rows trip_spread_85 / _105 and their 3 sigma print the crossings' spread in CI | make trip-mismatch (docs/trip-mismatch.md), 2026-12-26, at d20f25d; trip_spread (witness_therm_full_core) | Magic's full extraction of the core |
-| model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 85.473 and 103.937 C at typ, against the transistors' 85.344 and 103.834 C: 0.129 and 0.103 C apart, met | model and trip, typ, CI run (the same at slow and fast within 0.14 C: docs/model.md) | model; extracted core |
-| model_trip_mismatch, stretch (<= 8 C, 10 samples at typ) | 4.885 C, worst of 10 samples (sample 8; 0.72 C the best); calibrated at 0 C and decided at the 105 C setting the trip moves by -0.91 to +0.59 C over the samples, and the periodic recalibration restores FLAG in each | model, CI run | model |
-| model_core_trip, own row (<= 6 C) | 0.873 / 1.852 / 0.961 C: the model with an ideal comparator (trips 85.643 / 86.852 / 85.961 and 104.13 / 105.43 / 104.51 C); the planted circuit fault loop_m6_short (M6 drawn with L = 36 um) moves the tap gains by 11% and the trips to about 71 and 90 C: 15.2 / 14.0 / 14.8 C, caught | model_core (witness_therm_cases), CI run; the fault's figures from `signoff sim` with the patch applied to a copy, 2026-12-26 | model |
+| untrimmed trip over mismatch (plan's budget 2 C sigma, aim 1.5 C, mean within 0.5 C; design review D1) | 1.54 / 1.44 C sigma (85 / 105 C settings) over 50 samples, within the budget; means 85.09 / 105.08 C; worst sample 81.71 and 101.85 C (sample 10, -3.29 and -3.15 C); no sample outside 6 C (before design note 79: 2.62 / 2.51 C, 3 of 50 outside at 105 C); the taps' crossing alone 1.54 / 1.45 C, the trimmed comparator 0.13 / 0.14 C; by mismatch family over samples 1 to 10: the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the resistors 0.48 / 0.43 C; in CI the 10-sample rows trip_spread_85 / _105 print the crossings' sigma over seeds 1 to 10, 1.89 / 1.76 C, and their 3-sigma rows the band mean +- 3 sigma, 80.21 to 91.52 C and 100.48 to 111.06 C (seeds 1 to 10 lie wide: their mean is 85.87 / 105.77 C) | make trip-mismatch (docs/trip-mismatch.md), 2026-12-26, at d20f25d; trip_spread (witness_therm_full_core), CI run | Magic's full extraction of the core |
+| model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 84.941 and 104.909 C at typ, against the transistors' 84.688 and 104.710 C: 0.253 and 0.199 C apart, met | model and trip, typ, CI run (slow and fast: docs/datasheet.md) | model; extracted core |
+| model_trip_mismatch, stretch (<= 8 C, 10 samples at typ) | 2.997 C, worst of 10 samples (sample 6; 0.374 C the best; 4.885 C with the core before design note 79); sample 5's calibration changes its trim code at its 105 C trip, so FLAG falls back once there (code_flips 1, design note 79) | model, CI run | model |
+| model_core_trip, own row (<= 6 C) | 0.111 / 1.421 / 0.495 C: the model with an ideal comparator; the planted circuit fault loop_m6_short (M6's units drawn with L = 25.2 um) moves the tap gains by 11% (G85 5.84 to 6.48 at typ) and the trips to about 71 and 91 C: 14.1 / 13.0 / 13.7 C, caught | model_core (witness_therm_cases), CI run (the fault's figures from the same run's fault folder) | model |
 | logic_bench (0 failures) | 0 failures of 1,040,711 checks (20 calibrations around the model's comparator); the planted logic fault ctrl_keep_wrong_decision (a search bit kept on the wrong decision) gives 49,399, caught | ctrl_bench, CI run (the fault's figure from its own run, 2026-12-26) | RTL with the model in Icarus |
 | flow_route, flow_setup, flow_hold (0 violations; >= 0 ns) | 0 routing violations; worst setup slack 29998.38 ns (slow Liberty alone), worst hold slack 0.0618 ns (fast Liberty alone), 5% derate, the flow's own extraction; ORFS's `make lvs` not run: as installed for ihp-sg13g2 it checks nothing (design note 77) | flow, CI run | the controller routed by the kit's stock OpenROAD flow |
 
 At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-26, the
-extracted core, held start included) every bench ran and met its rows at fast, 125 C and
+extracted core before design note 79 doubled its instance counts, held start included; not
+rerun on the present core) every bench ran and met its rows at fast, 125 C and
 2.0 V (trips 85.829 and 104.39 C), and at both passives-against-HBTs crossings but for the
 trip: at res bcs with hbt wcs it misses at both settings (91.987 and 111.16 C, errors 6.99 and
 6.16 C), at res wcs with hbt bcs at the 105 C setting (98.407 C, error 6.59 C; 80.416 C at 85
@@ -94,13 +95,13 @@ so no centring holds both within 6 C (design review R8 in docs/review.md: the an
 the attempts). The miss is pending. The held start settled within 427 us at every crossing
 (row 500 us).
 
-CI's wall time in the CI run was 20.9 minutes on 8 cores, and the CPU time of all that ran
-154.8 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
-of 30 minutes and the 180 CPU-minutes a 2-core machine allows; the model's bench (11 runs,
-most of it the comparator's decisions) and the flow added some 32 CPU-minutes to the 123.0
-of the run of 139e82e (with every HBT of the reduced core a separate instance, the run of
-33d38cf took 24.5 and 178.1: design note 76). Where the time goes: design notes 71, 74, 76
-and 78.
+CI's wall time in the CI run was 24.3 minutes on 8 cores, and the CPU time of all that ran
+178.9 minutes (`.ci/run` prints both, and each part's time), within the specification's aim
+of 30 minutes and the 180 CPU-minutes a 2-core machine allows, with little to spare: the
+core's doubled instance counts (design note 79) made every bench that holds it dearer, and
+the CI run of 6a19476 took 25.4 and 187.3 before tempco's settling transients were cut from
+3 to 1.5 ms (the run of 1c6b385, the core before: 20.9 and 154.8). Where the time goes:
+design notes 71, 74, 76, 78 and 79.
 
 ## Layout
 

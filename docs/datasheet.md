@@ -21,7 +21,7 @@ Unmet rows are marked UNMET; signoff/pending lists each with its reason.
 
 | pin | type | direction | Vmin | Vmax | timing and notes |
 |---|---|---|---|---|---|
-| VDD | supply | in | 2.0 V | 2.4 V | 2.2 V nominal; ramps tested in 10 us; 0.118 uA at 2.2 V, 27 C, typical (extracted core) |
+| VDD | supply | in | 2.0 V | 2.4 V | 2.2 V nominal; ramps tested in 10 us; 0.1185 uA at 2.2 V, 27 C, typical (extracted core) |
 | VDDL | supply | in | 1.08 V | 1.32 V | 1.2 V nominal, the controller and the level shifters' low side; 80 nA at 1.2 V, 27 C, typical, UNMET against 50 nA (schematic, `make supply-logic`; design review D4) |
 | VSS | ground | - | 0 V | 0 V | |
 | CLK | digital, VDDL levels | in | 0 | VDDL | 10 kHz (one decision a 100 us cycle), benches drive it with 100 ns edges through 1 kOhm; slow edges draw crossing current in the controller's clock input (design review D4) |
@@ -46,71 +46,63 @@ passives' corners against the HBT's) are run by `make crossings` (docs/crossings
 
 ## Results: extracted core
 
-CI run: `.ci/run` on a clean clone, 2026-12-26, commit 1c6b385 (figures at typ / min / max
-over the three corners; a row at one corner has one figure).
+CI run: `.ci/run` on a clean clone, 2026-12-26, commit a124383 (figures at typ / min / max
+over the three corners; a row at one corner has one figure). The core as design note 79
+left it: Q1 16 x Nx=1, Q2 32 x Nx=4, the string re-centred with two trim units.
 
 | row | typ | min | max | limit | status | bench |
 |---|---|---|---|---|---|---|
-| trip, 85 C setting | 85.344 C | 85.344 C | 86.584 C | within 6 C | met | trip |
-| trip, 105 C setting | 103.834 C | 103.834 C | 105.162 C | within 6 C | met | trip |
-| trip error, worse setting (function_typ at typ) | 1.166 C | 0.791 C | 1.584 C | 6 C | met | trip |
-| VREF variation 0 to 125 C (vref_tc) | 0.924 mV | 0.924 mV | 1.887 mV | 12 mV (stretch 5 mV at typ: met) | met | tempco |
-| dVPTAT/dT deviation from its mean (ptat_linearity) | 1.91 % | 1.89 % | 1.91 % | 15 % | met | tempco |
-| largest VCE of Q1, Q2 (vce_max) | 0.947 V | 0.712 V | 1.176 V | 1.3 V | met | tempco |
-| largest forward VBC of Q1, Q2 (vbc_forward) | -0.381 V | -0.610 V | -0.144 V | 0.3 V | met (reverse biased) | tempco |
-| VREF variation without the compensation (printed) | 0.931 mV | 0.931 mV | 1.900 mV | - | printed | tempco_nocomp |
-| phase margin, smallest of 0 / 27 / 125 C (loop_pm) | 71.1 deg | 61.5 deg | 78.6 deg | 45 deg | met | stability |
-| VREF within 1 % after a 10 us ramp (vref_settle) | 304 us | 178 us | 414 us | 500 us | met; overshoot 23 to 36 % at power-up (pending startup-overshoot) | startup |
+| trip, 85 C setting | 84.688 C | 84.688 C | 85.953 C | within 6 C | met | trip |
+| trip, 105 C setting | 104.710 C | 104.710 C | 106.067 C | within 6 C | met | trip |
+| trip error, worse setting (function_typ at typ) | 0.312 C | 0.093 C | 1.067 C | 6 C | met | trip |
+| VREF variation 0 to 125 C (vref_tc) | 0.398 mV | 0.398 mV | 0.833 mV | 12 mV (stretch 5 mV at typ: met) | met | tempco |
+| dVPTAT/dT deviation from its mean (ptat_linearity) | 1.88 % | 1.81 % | 1.88 % | 15 % | met | tempco |
+| largest VCE of Q1, Q2 (vce_max) | 0.934 V | 0.699 V | 1.163 V | 1.3 V | met | tempco |
+| largest forward VBC of Q1, Q2 (vbc_forward) | -0.385 V | -0.613 V | -0.147 V | 0.3 V | met (reverse biased) | tempco |
+| VREF variation without the compensation (printed) | 0.381 mV | 0.366 mV | 0.844 mV | - | printed | tempco_nocomp |
+| phase margin, smallest of 0 / 27 / 125 C (loop_pm) | 74.5 deg | 62.9 deg | 81.5 deg | 45 deg | met | stability |
+| VREF within 1 % after a 10 us ramp (vref_settle) | 221 us | 191 us | 350 us | 500 us | met; overshoot 23 to 37 % at power-up (pending startup-overshoot) | startup |
 | calibration done, READY (cal_done) | 1500 us | 1500 us | 1500 us | 2000 us | met | startup |
-| comparator offset after trim, worst of 10 samples (comp_offset) | 0.6875 mV | 0.4375 mV | 0.8125 mV | 1.5 mV | met | offset |
-| comparator offset before trim (printed) | 0.06 to 8.31 mV over the 30 samples | | | - | printed | offset |
-| comparator noise, an estimate from .noise (printed) | 197.1 uV | 187.7 uV | 227.3 uV | - | printed | comp_noise |
-| VDD current, 27 C (idd_analog) | 0.1182 uA | | | 0.6 uA | met | supply |
+| comparator offset after trim, worst of 10 samples (comp_offset) | 0.4375 mV | 0.4375 mV | 0.6875 mV | 1.5 mV | met | offset |
+| comparator offset before trim (printed) | 0.06 to 4.81 mV over the 30 samples | | | - | printed | offset |
+| comparator noise, an estimate from .noise (printed) | 197.4 uV | 188.3 uV | 226.5 uV | - | printed | comp_noise |
+| VDD current, 27 C (idd_analog) | 0.1185 uA | | | 0.6 uA | met | supply |
 | VDDL current, 27 C (idd_logic) | 79.9 nA (schematic, make supply-logic, 2026-12-25) | | | 50 nA | UNMET, not measured in CI | supply |
-| VREF after a SEL change, from its final value (own row) | 0.070 % | 0.048 % | 0.113 % | 1 % | met | startup |
-| VREF settling from the core's zero-current state, supply up (own row) | 283.0 us | 175.4 us | 399.6 us | 500 us | met | held_start |
-| VREF's ripple with the comparator clocked (own row) | 0.045 mV | 0.045 mV | 0.130 mV | 0.5 mV | met | kick |
+| VREF after a SEL change, from its final value (own row) | 0.082 % | 0.062 % | 0.119 % | 1 % | met | startup |
+| VREF settling from the core's zero-current state, supply up (own row) | 385.6 us | 154.4 us | 385.6 us | 500 us | met | held_start |
+| VREF's ripple with the comparator clocked (own row) | 0.061 mV | 0.036 mV | 0.132 mV | 0.5 mV | met | kick |
 | untrimmed trip sigma over 50 samples (plan's budget 2 C) | 1.54 / 1.44 C (85 / 105 C); means 85.09 / 105.08 C; worst 81.71 / 101.85 C (sample 10); none outside 6 C | | | plan: 2 C | met | make trip-mismatch, 2026-12-26, Magic's full extraction |
 
-At the crossings of the passives against the HBTs the trip misses 6 C at three of four
-points (91.987 / 111.16 C at res bcs with hbt wcs, 98.407 C at res wcs with hbt bcs at the
-105 C setting; `make crossings`, 2026-12-26, docs/crossings.md): VBE1 is absolute, and rhigh's
+At the crossings of the passives against the HBTs the trip missed 6 C at three of four
+points on the core before design note 79 (91.987 / 111.16 C at res bcs with hbt wcs,
+98.407 C at res wcs with hbt bcs at the 105 C setting; `make crossings`, 2026-12-26,
+docs/crossings.md; not rerun on the present core): VBE1 is absolute, and rhigh's
 and the HBT's corners each move it by about 3 C (design review R8; pending crossings).
 
 ## Results: schematic
 
-CI run of 6bfbd33 (2026-12-25), every block as its schematic, bg_core with the layout's unit
-HBTs and whole string units (the cells have not changed since but for comments).
-
-| row | typ | min | max | limit | status | bench |
-|---|---|---|---|---|---|---|
-| trip, 85 C setting | 85.607 C | 85.607 C | 86.887 C | within 6 C | met | trip |
-| trip, 105 C setting | 104.078 C | 104.078 C | 105.441 C | within 6 C | met | trip |
-| VREF variation 0 to 125 C | 0.917 mV | 0.917 mV | 1.877 mV | 12 mV | met | tempco |
-| dVPTAT/dT deviation | 1.92 % | 1.87 % | 1.92 % | 15 % | met | tempco |
-| largest VCE | 0.947 V | 0.712 V | 1.176 V | 1.3 V | met | tempco |
-| phase margin | 74.6 deg | 64.9 deg | 82.1 deg | 45 deg | met | stability |
-| VREF settling | 297 us | 174 us | 405 us | 500 us | met | startup |
-| calibration done | 1500 us | 1500 us | 1500 us | 2000 us | met | startup |
-| comparator offset after trim, worst of 10 | 0.5625 mV | 0.5625 mV | 0.6875 mV | 1.5 mV | met | offset |
-| comparator noise (estimate) | 197.1 uV | 187.6 uV | 227.4 uV | - | printed | comp_noise |
-| VDD current, 27 C | 0.1192 uA | | | 0.6 uA | met | supply |
+Not run in CI for the present core: every bench of the models configurations simulates the
+extracted core. The schematic of the present core at typical (`signoff sim` on a copy of the
+main configuration without bg_core's extraction, 2026-12-26, with RZ still 4500 um, which
+moves no DC figure): tempco's crossings 85.13 / 105.13 C, VREF 0.40 mV over 0 to 125 C; the
+trip bench 85.176 / 105.147 C (design note 79). The last CI run on the schematic, of the
+core before design note 79, is 6bfbd33 (2026-12-25; the README of that commit).
 
 ## Results: model
 
 The real-number model (model/wt_model.sv, docs/model.md), its parameters fitted to block
-runs on the extracted core at each corner and sample. Typ: CI run of 1c6b385 (2026-12-26);
+runs on the extracted core at each corner and sample. Typ: CI run of a124383 (2026-12-26);
 slow and fast (outside CI, whose model rows are at typ): `signoff sim signoff/witness_therm.toml
-model --corner C --samples 0`, 2026-12-26, at commit 5ffc241. Trip errors are against the
-setting; agreement against the transistors' trip bench at the same corner.
+model --corner C --samples 0`, 2026-12-26, the same commit's tree. Trip errors are against
+the setting; agreement against the transistors' trip bench at the same corner.
 
 | row | typ | min | max | limit | status | bench |
 |---|---|---|---|---|---|---|
-| trip, 85 C setting (model_trip85_typ at typ) | 85.473 C | 85.473 C | 86.672 C | - | printed | model |
-| trip, 105 C setting (model_trip105_typ at typ) | 103.937 C | 103.937 C | 105.231 C | - | printed | model |
-| model against transistors (goals model_agreement_85_c, _105_c at typ) | 0.129 / 0.103 C | 0.069 C | 0.138 C | 1 C | met | model, trip |
-| worse trip error over 10 mismatch samples (model_trip_mismatch) | 4.885 C | | | 8 C (stretch) | met | model |
-| trip error with an ideal comparator (model_core_trip, own row) | 0.873 C | 0.873 C | 1.852 C | 6 C | met | model_core |
+| trip, 85 C setting (model_trip85_typ at typ) | 84.941 C | 84.941 C | 86.145 C | - | printed | model |
+| trip, 105 C setting (model_trip105_typ at typ) | 104.909 C | 104.909 C | 106.211 C | - | printed | model |
+| model against transistors (goals model_agreement_85_c, _105_c at typ) | 0.253 / 0.199 C | 0.144 C | 0.264 C | 1 C | met | model, trip |
+| worse trip error over 10 mismatch samples (model_trip_mismatch) | 2.997 C | | | 8 C (stretch) | met | model |
+| trip error with an ideal comparator (model_core_trip, own row) | 0.111 C | 0.111 C | 1.421 C | 6 C | met | model_core |
 
 ## Controller
 
@@ -151,7 +143,7 @@ The untrimmed trip over 50 mismatch samples at typical (Magic's full extraction 
 
 The DC supply current of the core, its loop, the leakage compensation, the start-up and the
 tap multiplexer, the comparator idle, over 0 to 125 C (extracted core); the comparator and
-the level shifters add a few nA in operation (0.118 uA in all at 27 C, typical).
+the level shifters add a few nA in operation (0.1185 uA in all at 27 C, typical).
 
 ![bg_core layout](figures/bg_core_layout.png)
 

@@ -81,35 +81,41 @@ Each run includes the corner's models with the sample's seed ($SIGNOFF_HEADER) a
 The bench model_core (`model/extract.py --core`, signoff/witness_therm_cases.toml) runs the
 core's block run and the model with an ideal comparator (no offset, a 10 uV step): the trip of
 the core and the controller alone, at every corner, against the main function's 6 C (own row
-model_core_trip), and the planted circuit fault loop_m6_short (M6 drawn with L = 36 um) must
+model_core_trip), and the planted circuit fault loop_m6_short (M6's units drawn with L = 25.2 um) must
 fail it.
 
 ## Results
 Source: the model, its parameters fitted to block runs on the extracted core (reduced) with
-the other blocks' schematics. Runs: the CI run of 2026-12-26 (commit 1c6b385) for typ, the
-mismatch samples and model_core; `signoff sim signoff/witness_therm.toml model --corner C
---samples 0` (2026-12-26, commit 5ffc241) for slow and fast, where CI runs no model row.
+the other blocks' schematics; the core as design note 79 left it. Runs: the CI run of
+2026-12-26 (commit a124383) for typ, the mismatch samples and model_core; `signoff sim
+signoff/witness_therm.toml model --corner C --samples 0` (2026-12-26, the same commit's
+tree) for slow and fast, where CI runs no model row.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
-| trip, 85 C / 105 C setting (model) | 85.473 / 103.937 C | 86.672 / 105.231 C | 85.791 / 104.316 C |
-| trip, transistors (trip bench, CI run) | 85.344 / 103.834 C | 86.584 / 105.162 C | 85.653 / 104.209 C |
-| model against transistors (goals model_agreement_85_c, _105_c at typ: within 1 C) | 0.129 / 0.103 C | 0.088 / 0.069 C | 0.138 / 0.107 C |
-| the taps' DC crossings (core run) | 85.645 / 104.12 C | 86.852 / 105.42 C | 85.961 / 104.50 C |
-| model_core: trips with an ideal comparator; error (own row, 6 C) | 85.643 / 104.127 C; 0.873 C | 86.852 / 105.431 C; 1.852 C | 85.961 / 104.506 C; 0.961 C |
-| v(tap) - VREF fit, largest error over 0 to 125 C (85 / 105 C taps) | 91.7 / 77.5 uV | 107.6 / 91.3 uV | 101.0 / 85.6 uV |
+| trip, 85 C / 105 C setting (model) | 84.941 / 104.909 C | 86.145 / 106.211 C | 85.258 / 105.305 C |
+| trip, transistors (trip bench, CI run) | 84.688 / 104.710 C | 85.953 / 106.067 C | 84.994 / 105.093 C |
+| model against transistors (goals model_agreement_85_c, _105_c at typ: within 1 C) | 0.253 / 0.199 C | 0.192 / 0.144 C | 0.264 / 0.212 C |
+| the taps' DC crossings (core run) | 85.101 / 105.097 C | 86.309 / 106.407 C | 85.415 / 105.484 C |
+| model_core: trips with an ideal comparator; error (own row, 6 C) | 85.111 / 105.109 C; 0.111 C | 86.325 / 106.421 C; 1.421 C | 85.428 / 105.495 C; 0.495 C |
+| v(tap) - VREF fit, largest error over 0 to 125 C (85 / 105 C taps) | 261.0 / 218.8 uV | 318.0 / 267.1 uV | 269.9 / 226.2 uV |
 | VOS_MV, STEP_MV at 95 C | -0.125, 1.344 mV | -0.125, 1.406 mV | -0.125, 1.344 mV |
 | step at 0 C (measured; the bias currents' law) | 0.844 mV (0.994) | | |
-| noise (estimate), band of an unsteady FLAG (85 / 105 C) | 216 uV rms; 0.58 / 0.67 C | 214 uV rms; 0.58 / 0.67 C | 220 uV rms; 0.58 / 0.67 C |
-| worse trip error over 10 mismatch samples (stretch row model_trip_mismatch, 8 C) | 4.885 C (sample 8; 0.72 C the best) | | |
-| calibrated at 0 C, the 105 C trip moves by (10 samples) | -0.907 to +0.587 C; recal_restores = 1 in every sample | | |
+| noise (estimate), band of an unsteady FLAG (85 / 105 C) | 216 uV rms; 0.58 / 0.67 C | 214 uV rms; 0.58 / 0.67 C | 219 uV rms; 0.58 / 0.67 C |
+| worse trip error over 10 mismatch samples (stretch row model_trip_mismatch, 8 C) | 2.997 C (sample 6; 0.374 C the best); sample 5 changes its trim code at its 105 C trip (code_flips 1) | | |
+| calibrated at 0 C, the 105 C trip moves by (10 samples) | -0.859 to +0.463 C; recal_restores = 1 in every sample | +0.009 C (nominal) | +0.015 C (nominal) |
 
-The model's trips lie 0.17 to 0.19 C below the ideal comparator's: the residual after the
+The model's trips lie 0.17 to 0.21 C below the ideal comparator's: the residual after the
 trim with its half unit (VOS -0.125 mV at a 1.29 mV step at 85 C leaves code 0, trs = 1, and
-the half unit adds +0.65 mV: +0.52 mV at the input, 0.16 C at 3.3 mV/C). At typical the step grows from 0.84 mV at 0 C to 1.34 mV at
+the half unit adds +0.65 mV: +0.52 mV at the input, 0.17 C at 3.0 mV/C). At typical the step grows from 0.84 mV at 0 C to 1.34 mV at
 95 C (x1.59), more than the plan's x1.46 over 0 to 125 C (design review R6): a part
 calibrated cold with a code of 8 is off by about 4 mV (1.3 C) at 105 C until the periodic
-recalibration, which is what that recalibration is for.
+recalibration, which is what that recalibration is for. At slow, nominal, calibrated at 0 C
+the 105 C trip moves by only 0.009 C, so the hold between the two trips lies within the
+sweep's 0.01 C and recal_restores reads 0 there (the bench prints that it judges a hold
+within its resolution). The fit of v(tap) - VREF is within about 0.3 mV (0.1 C) over 0 to
+125 C where it was within 0.1 mV before design note 79 (why was not analysed; dVBE's own fit
+is within 0.65 mV, as before); the fitted crossings sit within 0.02 C of the core's.
 
 What the model leaves out: the comparator's offset is held over temperature (measured at 95
 C; at typical 0 C gave the same -0.125 mV), bank A's step is taken equal to bank B's, the

@@ -30,7 +30,7 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | L4 | the core's DC operating point fails at slow and fast | a DC walk: a start-up transient at 0 C seeds Newton, then `.dc temp 0 125 1` continues point to point, each point checked (KCL across the isolation resistor, tt above e, no jump, against settled transients) (note 10) | tempco and tempco_nocomp on the 1 C grid, stability at nine points, comp_noise | CI run of 2026-12-25 (ebfa970): tempco vref_var 0.356 / 0.197 / 0.650 mV, ptat_dev 1.89 / 1.94 / 1.93 %; stability 64.6 to 91.0 deg at all nine points (the Miller resistor 13 MOhm, note 12), and at the crossings; comp_noise at the decision bias, walked there and checked (notes 15, 18): 197.1 / 187.6 / 227.5 uV, the slow corner's old 2599 uV was ngspice's transient fallback (note 13) |
 | L5 | leakcomp is not the PMOS replica mirror; its figure was gmin's | gmin 1e-15 S in the core's benches (note 11); PMOS versions without a bias of their own tried and shown not to copy (note 14); the amplified PMOS replica mirror built (an amplifier holds rb at VB on the common gate of the copies, the replica collectors on a leakage-fed PMOS diode near c1: note 68) and kept out of the IP: its DC state in the cold is set by fA and the DC walks failed for 3 to 6 of 10 mismatch samples in every seeding route tried; the NMOS mirror stands (pending: leakcomp-pmos) | tempco and tempco_nocomp at three corners (ileak_vb_125_na, ileak_comp_125_na), stability with the rb loop, trip_spread over 10 mismatch samples | the amplified PMOS mirror (signoff sim, 2026-12-25): 0.174 / 0.161 / 0.184 nA against 0.174 / 0.159 / 0.183 nA of leakage at 125 C (100.3 / 101.1 / 100.4 %), replica reverse bias 0.48 / 0.22 / 0.72 V against the real 0.44 / 0.21 / 0.65 V, rb loop 73.2 to 87.0 deg; but trip_spread printed 7 of 10 samples in the CI run of 2026-12-25 at c92181b. The NMOS mirror kept: 0.179 / 0.169 / 0.193 nA (103 to 106 %) |
 | L6 | the trip bench decides while the input still drifts | v(inp) - v(inn) read before each decision; a run fails if it moves by more than 0.3 mV or its decisions disagree (note 67) | trip at three corners (move85_mv, move105_mv) | CI run of 2026-12-25 (ebfa970): trips 84.51 / 104.42 C (typ), 85.74 / 105.75 C (slow), 84.80 / 104.79 C (fast), all met; the input moved at most 0.013 mV across a run's decisions; the same trips since the controller clocks the comparator in the decision cycles only (note 71) |
-| L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71. CI run of 2026-12-25 (6bfbd33, bg_core drawn and its own configuration added, the core's HBTs as Nx=4 units, the kick bench's largest step 0.25 us): 24.5 min and 178.5 CPU-min, within 30 and 180 with little to spare; with the extracted core in every bench CI would not hold it (note 74); CI run of 2026-12-26 (1c6b385), with the model's bench (11 runs), the controller's flow and bench and model_core added: 20.9 minutes and 154.8 CPU-minutes (design note 78) |
+| L7 | CI runs 98.5 of the 120 minutes | second-order gear with tight charge and current tolerances (note 65: a quarter of the time points); READY at 1.5 ms; two runs a setting placed by the prediction; the offset bench in two ngspice runs a sample (note 28), 21 decisions a sample (note 71); the comparator clocked in the search and trip cycles only (note 71); .ci/run prints the wall time and the CPU time of all that ran | .ci/run | CI run of 2026-12-25 (ebfa970): 18.2 min of wall time and 131.5 CPU-min, within 30 and 180 (the runs before: 23.6 / 170.2, then 30.1 / 218.2). Where the time went and the cuts (comparator clocked in the decision cycles only, 21 offset decisions a sample, two prediction points, five supply cycles): note 71. CI run of 2026-12-25 (6bfbd33, bg_core drawn and its own configuration added, the core's HBTs as Nx=4 units, the kick bench's largest step 0.25 us): 24.5 min and 178.5 CPU-min, within 30 and 180 with little to spare; with the extracted core in every bench CI would not hold it (note 74); CI run of 2026-12-26 (1c6b385), with the model's bench (11 runs), the controller's flow and bench and model_core added: 20.9 minutes and 154.8 CPU-minutes (design note 78); CI run of 2026-12-26 (a124383), the core of design note 79 (48 Q units in every bench, a larger full extraction): 24.3 minutes and 178.9 CPU-minutes, within 30 and 180 with little to spare (187.3 at 6a19476, before tempco's settling transients were cut from 3 to 1.5 ms) |
 | L8 | the 1.2 V current has no figure | the controller's kit cells in their own deck (trapezoidal, its own tolerances), replaying the cmp and vld of a whole-circuit run, plus the level shifters' low side from that run (note 44) | supply at typical (ivddl_na, ivddl_cells_na, ivddl_ls_na) | session run (make supply-logic, 2026-12-25, before the comparator's last change): 79.9 nA (cells 75.6, level shifters 4.3) against 50: unmet, pending (the clock input stage and buffer of the controller); the CI run prints the level shifters' share alone, 1.29 nA |
 | D1 | the untrimmed trip misses 6 C over mismatch | Q1 16 x Nx=1 and Q2 32 x Nx=4 (3.1% on the area ratio, was 4.3%), the balance devices (26 on c1, 32 on tt) and replica sets (18 x Nx=8 each) scaled with them; M3, M4 and M6 four units of 2.8u/28u each (twice the area; four times cost the vb loop 30 deg through the c1 pole), RZ 8000 um; RP 32 units, and two trim units (18.6 um in RT1, 39.8 um in RT2) that centre both trips between whole units (design note 79) | make trip-mismatch (50 samples, typical, Magic's full extraction, docs/trip-mismatch.md, with the split by mismatch family over samples 1 to 10); the 10-sample rows trip_spread_85 / _105 and their 3 sigma in CI (signoff/witness_therm_full_core.toml) | make trip-mismatch of 2026-12-26 (at d20f25d): 1.54 / 1.44 C sigma at the 85 / 105 C settings (budget 2 C; aim 1.5 C), means 85.09 / 105.08 C, worst sample 81.71 and 101.85 C (sample 10), no sample outside 6 C; by family (samples 1 to 10) the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the resistors 0.48 / 0.43 C; comp_offset worst of the 50 samples 1.0625 mV. Before: 2.62 / 2.51 C, means 85.17 / 103.67 C, 3 of 50 outside 6 C |
 | D2 | the crossings' figures are stale; the held start never ran there | make crossings on the extracted core (reduced form), held start added with its row held_start_settle; R8 above | make crossings of 2026-12-26 (docs/crossings.md) | every bench ran at the three crossing corners. Met: tempco (VREF flat within 1.76 / 7.57 / 4.40 mV at fast 2.0 V / res bcs with hbt wcs / res wcs with hbt bcs), stability (61.4 / 64.1 / 76.6 deg at 125 C; at res wcs with hbt bcs it first failed to find its 125 C operating point, mended by the schematic's selft = 0 in the reduction, design note 76), start-up (VREF settled in 184.8 / 237.8 / 363.0 us, calibration done at 1500.1 us), held start (178.8 / 154.0 / 426.6 us, row 500), kick (ripple 0.062 / 0.046 / 0.062 mV), offset (0.69 / 0.44 / 0.44 mV after trim), trip at fast 2.0 V (errors 0.83 / 0.62 C). Missed: the trip at the passives-against-HBTs crossings (R8) |

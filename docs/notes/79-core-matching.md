@@ -100,3 +100,15 @@ family over samples 1 to 10: the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21
 resistors 0.48 / 0.43 C. The HBTs still set it: a further halving of their share needs about
 four times the instances (Q1 64, Q2 128), with the balance and replica sets and the area
 following; not taken.
+
+**CI.** The first CI run of the new core (6a19476, 2026-12-26) was green but took 187.3
+CPU-minutes (25.4 minutes of wall time): the 48 Q units in every bench's reduced core and
+the larger full extraction made every bench dearer, the full extraction's DC benches most.
+tempco's three settling transients (two thirds of a full-extraction run) now run 1.5 ms
+instead of 3 (benches/tempco_grid.inc; the DC walk met them within 5.3 uV, the check's
+limit is 0.1 mV): the CI run of a124383 took 178.9 CPU-minutes and 24.3 minutes, within 180
+and 30 with little to spare. Its figures (README, datasheet): trips 84.688 / 85.953 /
+84.994 C and 104.710 / 106.067 / 105.093 C at typ / slow / fast; VREF over 0 to 125 C 0.398 /
+0.400 / 0.833 mV; loop phase margin 62.9 deg or more; VREF settled in 221 / 350 / 191 us;
+idd_analog 0.1185 uA; comp_offset at most 0.6875 mV; trip_spread 1.89 / 1.76 C over seeds 1
+to 10 (their mean lies 0.8 C above the 50 samples'); model_trip_mismatch 2.997 C.
