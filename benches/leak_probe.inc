@@ -1,11 +1,12 @@
 * leak_probe: the leakage that the real devices put into VB, measured on copies
 * (measurement only, not part of the IP). Unity voltage-controlled sources copy the
 * real collector, base and supply voltages onto probe nodes, so the probes load no node
-* of the circuit. Q1's 16 devices and Q2's 128 emitters (as 16 of Nx=8) are copied cut off (base tied to emitter,
-* VBE = 0): in the kit's VBIC model the collector-base current depends on VBC alone, so
-* they carry the real devices' collector-base leakage at the real reverse bias. M5 is
-* copied with its gate at the supply (off) and source and drain both on the VB copy: no
-* channel current, two equal junctions, so half its current is M5's drain-well leakage.
+* of the circuit. Q1's 16 devices and Q2's 128 emitters (as 16 of Nx=8) are copied cut off
+* (base tied to emitter, VBE = 0): in the kit's VBIC model the collector-base current
+* depends on VBC alone, so they carry the real devices' collector-base leakage at the real
+* reverse bias. M5 is copied with its gate at the supply (off) and source and drain both on
+* the VB copy: no channel current, two equal junctions, so half its current is M5's
+* drain-well leakage.
 *   i(vprq): Q1 + Q2 collector-base leakage pushed into VB
 *   i(vprm): two drain-well junctions of M5's size at VB
 Eprc1 prc1 0 c1 0 1

@@ -10,11 +10,13 @@
 * ---- Mirror: M3, M4 and M6 are each four equal units of 2.8u/28u, two in series in each of two
 * parallel strings (one shared middle node): W/L = 5.6/56 = 0.1, as the single 4u/40u device
 * each was, at twice its area (314 um^2). Their current mismatch sets a share of the untrimmed
-* trip: M6 against M3 moves I6, M4 against M3 moves dVBE; one 4u/40u each gave 1.27 C sigma,
-* twice the area about 0.9 C. Four times the area (units of 4u/40u) put 2.7 times the gate
+* trip: M6 against M3 moves I6, M4 against M3 moves dVBE; one 4u/40u each gave 1.27 C sigma
+* (design note 16), these units 0.23 / 0.21 C (make trip-mismatch's split by family, 85 / 105
+* C settings, samples 1 to 10). Four times the area (units of 4u/40u) put 2.7 times the gate
 * capacitance on c1, whose mirror pole then cost the vb loop 30 degrees (37 deg at fast,
-* 125 C, against 66): twice the area keeps 56 deg there (design note 79). Units, so that
-* the three are drawn interleaved when bg_loop is drawn.
+* 125 C, against 66): twice the area kept 56 deg there on the schematic, and with RZ below
+* 62.9 deg on the extracted core (design note 79). Units, so that the three are drawn
+* interleaved when bg_loop is drawn.
 xm3a m3 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
 xm3b m3 c1 vdd vdd sg13_hv_pmos w=2.8u l=28u
 xm3c c1 c1 m3  vdd sg13_hv_pmos w=2.8u l=28u
