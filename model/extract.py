@@ -18,7 +18,8 @@ Block runs:
   comparator  scripts/offset_search.py's circuit (the comparator behind its tap multiplexer,
               biased by the bandgap, the tap behind the string's resistance) at TM_C: its
               start-up run, then in one ngspice run the raw threshold (code 0) to
-              RAW_RES_MV and the threshold at code STEP_CODE with trs = 0 to STEP_RES_MV;
+              RAW_RES_MV and the threshold at code STEP_CODE with trs = 0 to STEP_RES_MV
+              (in mismatch samples to SAMPLE_RES_MV);
               the offset is minus the raw threshold, the step the threshold's move over
               STEP_CODE. At the typical corner without mismatch also at 0 C (STEP_CHECK_C):
               the step's temperature coefficient is then the one measured between the two.
@@ -72,6 +73,11 @@ STEP_CODE = 16           # the step's threshold at code 16 (trs = 0: -16 steps),
 STEP_WINDOW = (12.0, 28.0)    # its threshold first searched this far above the raw one
 STEP_SPAN = (-8.0, 64.0)      # (a step of 0.75 to 1.75 mV), widened up to this...
 STEP_RES_MV = 1.0        # ...and bracketed to 1 mV: the step to 0.06 mV
+# In the mismatch samples both coarser, 1 and 2 mV (the step to 0.125 mV), three decisions
+# fewer a sample: there the comparator's share of the model's trip is its residual after
+# the trim, within half a step (0.2 C), and CI's CPU time has no room for more (design
+# notes 78 and 79).
+SAMPLE_RES_MV = (1.0, 2.0)
 WINDOW_C = 3.0           # the model's sweep: the fitted equations' crossing +- 3 C
 GRID = 126               # the core's DC walk: 0 to 125 C in 1 C steps
 SETTINGS = (85.0, 105.0)
@@ -273,35 +279,35 @@ def run_core(workdir, header, netlist):
     return read_core(Path(workdir) / "model_core.txt")
 
 
-def comparator_deck(header, netlist, vdd, nodeset, attempts):
+def comparator_deck(header, netlist, vdd, nodeset, attempts, res=(RAW_RES_MV, STEP_RES_MV)):
     """The offset bench's search run, reduced to two thresholds: the raw one (code 0),
-    bracketed to RAW_RES_MV, and the one at code STEP_CODE with trs = 0, to STEP_RES_MV."""
+    bracketed to res[0], and the one at code STEP_CODE with trs = 0, to res[1]."""
     n = len(attempts)
     g = osr.g
     fixed = ["let trs = 0", "let calb = 0", "let cal = 0", "let en85 = 1"]
     text = osr.search_run_head(header, netlist, nodeset, attempts)
-    text += osr.search_loop(vdd, "raw", g(-RAW_START_MV), g(RAW_START_MV), RAW_RES_MV,
+    text += osr.search_loop(vdd, "raw", g(-RAW_START_MV), g(RAW_START_MV), res[0],
                             g(-RAW_SPAN_MV), g(RAW_SPAN_MV), ["let code = 0"] + fixed, n)
     text += "let thr = 0.5 * (lo_raw + hi_raw)\n"
     text += osr.search_loop(vdd, "stp", "thr + %s" % g(STEP_WINDOW[0]),
-                            "thr + %s" % g(STEP_WINDOW[1]), STEP_RES_MV,
+                            "thr + %s" % g(STEP_WINDOW[1]), res[1],
                             "thr + %s" % g(STEP_SPAN[0]), "thr + %s" % g(STEP_SPAN[1]),
                             ["let code = %d" % STEP_CODE] + fixed, n)
     return text + 'echo "model_comparator_done = 1"\nquit 0\n.endc\n.end\n'
 
 
-def replay_comparator(rp):
+def replay_comparator(rp, res=(RAW_RES_MV, STEP_RES_MV)):
     """The two thresholds in the order of comparator_deck, over a Replay; returns the
     signed offsets (mV) at code 0 and at STEP_CODE."""
     th_raw, _, _ = osr.search_threshold(lambda v: rp.decide(v), -RAW_START_MV, RAW_START_MV,
-                                        RAW_RES_MV, -RAW_SPAN_MV, RAW_SPAN_MV)
+                                        res[0], -RAW_SPAN_MV, RAW_SPAN_MV)
     th_c, _, _ = osr.search_threshold(lambda v: rp.decide(v, code=STEP_CODE, trs=0),
                                       th_raw + STEP_WINDOW[0], th_raw + STEP_WINDOW[1],
-                                      STEP_RES_MV, th_raw + STEP_SPAN[0], th_raw + STEP_SPAN[1])
+                                      res[1], th_raw + STEP_SPAN[0], th_raw + STEP_SPAN[1])
     return -th_raw, -th_c
 
 
-def run_comparator(workdir, header_text, netlist, vdd, temp_c, tag):
+def run_comparator(workdir, header_text, netlist, vdd, temp_c, tag, res=(RAW_RES_MV, STEP_RES_MV)):
     """Offset and step (mV) of the comparator at temp_c, and the number of decisions."""
     sub = Path(workdir) / ("comparator_%s" % tag)
     sub.mkdir(exist_ok=True)
@@ -310,10 +316,10 @@ def run_comparator(workdir, header_text, netlist, vdd, temp_c, tag):
     try:
         nodeset, vb, mm = osr.settle(str(hdr), netlist, str(sub), False)
         rc, text = osr.run_ngspice(str(sub), comparator_deck(
-            str(hdr), netlist, vdd, nodeset, osr.attempts_for(hdr.read_text())), "search")
+            str(hdr), netlist, vdd, nodeset, osr.attempts_for(hdr.read_text()), res), "search")
         failed = re.search(r"^offset_failed: (.*)$", text, re.M)
         rp = osr.Replay(osr.parse_records(text), vdd, mm, vb)
-        raw, at_code = replay_comparator(rp)
+        raw, at_code = replay_comparator(rp, res)
         rp.finish()
     except osr.BenchError as e:
         raise ModelError("comparator at %.1f C: %s" % (temp_c, e))
@@ -430,7 +436,8 @@ def main(argv=None):
         if core_only:
             p.update(VOS_MV=0.0, STEP_MV=IDEAL_STEP_MV, STEP_TC=0.0)
         else:
-            vos, step, ndec = run_comparator(workdir, header_text, netlist, vdd, TM_C, "tm")
+            res = (RAW_RES_MV, STEP_RES_MV) if nominal else SAMPLE_RES_MV
+            vos, step, ndec = run_comparator(workdir, header_text, netlist, vdd, TM_C, "tm", res)
             p.update(VOS_MV=vos, STEP_MV=step,
                      STEP_TC=step_tc(core["t"], core["i_trim"], core["i_cmp"]))
             if nominal:

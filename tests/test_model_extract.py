@@ -562,3 +562,29 @@ def test_model_code_change_at_the_trip_is_a_code_flip(tmp_path):
     # without the step's TC the code holds over the window: no flip of either kind
     out = ex.run_model(tmp_path, dict(SAMPLE5, STEP_TC=0.0))
     assert out["flips"] == 0 and out["code_flips"] == 0
+
+
+class FakeReplay:
+    """A comparator with offset vos and trim step (mV): cmp = 1 where v + vos - code step > 0
+    (trs = 0); counts the decisions asked for."""
+    def __init__(self, vos, step):
+        self.vos, self.step, self.count = vos, step, 0
+
+    def decide(self, v, code=0, trs=0):
+        self.count += 1
+        return v + self.vos - code * self.step > 0
+
+
+@pytest.mark.parametrize("vos", [3.3, -2.1])
+def test_replay_comparator_brackets_and_decisions(vos):
+    step = 1.3
+    fine, coarse = FakeReplay(vos, step), FakeReplay(vos, step)
+    raw_f, at_f = ex.replay_comparator(fine)
+    raw_c, at_c = ex.replay_comparator(coarse, ex.SAMPLE_RES_MV)
+    # the signed offset at code 0 and at STEP_CODE, each within half its bracket
+    assert raw_f == pytest.approx(vos, abs=ex.RAW_RES_MV / 2)
+    assert at_f == pytest.approx(vos - ex.STEP_CODE * step, abs=ex.STEP_RES_MV / 2)
+    assert raw_c == pytest.approx(vos, abs=ex.SAMPLE_RES_MV[0] / 2)
+    assert at_c == pytest.approx(vos - ex.STEP_CODE * step, abs=ex.SAMPLE_RES_MV[1] / 2)
+    # the mismatch samples' brackets take three decisions fewer
+    assert fine.count - coarse.count == 3

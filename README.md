@@ -78,7 +78,7 @@ table for each netlist source and the curves.
 | logic_reset (0 unknown outputs) | 0 | reset_test, CI run | RTL in Icarus |
 | untrimmed trip over mismatch (plan's budget 2 C sigma, aim 1.5 C, mean within 0.5 C; design review D1) | 1.54 / 1.44 C sigma (85 / 105 C settings) over 50 samples, within the budget; means 85.09 / 105.08 C; worst sample 81.71 and 101.85 C (sample 10, -3.29 and -3.15 C); no sample outside 6 C (before design note 79: 2.62 / 2.51 C, 3 of 50 outside at 105 C); the taps' crossing alone 1.54 / 1.45 C, the trimmed comparator 0.13 / 0.14 C; by mismatch family over samples 1 to 10: the HBTs 1.62 / 1.55 C, the MOS devices 0.23 / 0.21 C, the resistors 0.48 / 0.43 C; in CI the 10-sample rows trip_spread_85 / _105 print the crossings' sigma over seeds 1 to 10, 1.89 / 1.76 C, and their 3-sigma rows the band mean +- 3 sigma, 80.21 to 91.52 C and 100.48 to 111.06 C (seeds 1 to 10 lie wide: their mean is 85.87 / 105.77 C) | make trip-mismatch (docs/trip-mismatch.md), 2026-12-26, at d20f25d; trip_spread (witness_therm_full_core), CI run | Magic's full extraction of the core |
 | model_trip85_typ, model_trip105_typ (printed); goals model_agreement_85_c, model_agreement_105_c (<= 1 C) | the model's trips 84.941 and 104.909 C at typ, against the transistors' 84.688 and 104.710 C: 0.253 and 0.199 C apart, met | model and trip, typ, CI run (slow and fast: docs/datasheet.md) | model; extracted core |
-| model_trip_mismatch, stretch (<= 8 C, 10 samples at typ) | 2.997 C, worst of 10 samples (sample 6; 0.374 C the best; 4.885 C with the core before design note 79); sample 5's calibration changes its trim code at its 105 C trip, so FLAG falls back once there (code_flips 1, design note 79) | model, CI run | model |
+| model_trip_mismatch, stretch (<= 8 C, 10 samples at typ) | 3.127 C, worst of 10 samples (sample 6; 0.314 C the best; 4.885 C with the core before design note 79), the samples' comparator bracketed to 1 and 2 mV (design note 79); with the 0.25 and 1 mV brackets of the run without mismatch (CI run of a124383) 2.997 C, and sample 5's calibration changed its trim code at its 105 C trip, so FLAG fell back once there (code_flips 1) | model, `signoff sim ... model --corner typ` of 2026-12-26 at the final commit's tree (CI runs the same) | model |
 | model_core_trip, own row (<= 6 C) | 0.111 / 1.421 / 0.495 C: the model with an ideal comparator; the planted circuit fault loop_m6_short (M6's units drawn with L = 25.2 um) moves the tap gains by 11% (G85 5.84 to 6.48 at typ) and the trips to about 71 and 91 C: 14.1 / 13.0 / 13.7 C, caught | model_core (witness_therm_cases), CI run (the fault's figures from the same run's fault folder) | model |
 | logic_bench (0 failures) | 0 failures of 1,040,711 checks (20 calibrations around the model's comparator); the planted logic fault ctrl_keep_wrong_decision (a search bit kept on the wrong decision) gives 49,399, caught | ctrl_bench, CI run (the fault's figure from its own run, 2026-12-26) | RTL with the model in Icarus |
 | flow_route, flow_setup, flow_hold (0 violations; >= 0 ns) | 0 routing violations; worst setup slack 29998.38 ns (slow Liberty alone), worst hold slack 0.0618 ns (fast Liberty alone), 5% derate, the flow's own extraction; ORFS's `make lvs` not run: as installed for ihp-sg13g2 it checks nothing (design note 77) | flow, CI run | the controller routed by the kit's stock OpenROAD flow |

@@ -101,7 +101,7 @@ the setting; agreement against the transistors' trip bench at the same corner.
 | trip, 85 C setting (model_trip85_typ at typ) | 84.941 C | 84.941 C | 86.145 C | - | printed | model |
 | trip, 105 C setting (model_trip105_typ at typ) | 104.909 C | 104.909 C | 106.211 C | - | printed | model |
 | model against transistors (goals model_agreement_85_c, _105_c at typ) | 0.253 / 0.199 C | 0.144 C | 0.264 C | 1 C | met | model, trip |
-| worse trip error over 10 mismatch samples (model_trip_mismatch) | 2.997 C | | | 8 C (stretch) | met | model |
+| worse trip error over 10 mismatch samples (model_trip_mismatch) | 3.127 C (the samples' comparator bracketed to 1 and 2 mV; `signoff sim`, 2026-12-26) | | | 8 C (stretch) | met | model |
 | trip error with an ideal comparator (model_core_trip, own row) | 0.111 C | 0.111 C | 1.421 C | 6 C | met | model_core |
 
 ## Controller

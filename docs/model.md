@@ -47,7 +47,8 @@ Each run includes the corner's models with the sample's seed ($SIGNOFF_HEADER) a
   settings: the raw threshold at code 0 and the threshold at code 16 with trs = 0 (bank B),
   each a bisection of single decisions from the settled operating point (offset_search's own
   decision deck and replay). VOS_MV is minus the raw threshold; STEP_MV the threshold's move
-  over 16 codes. Brackets 0.25 and 1 mV (the step to 0.06 mV), about 15 decisions.
+  over 16 codes. Brackets 0.25 and 1 mV (the step to 0.06 mV), about 15 decisions; in the
+  mismatch samples 1 and 2 mV (the step to 0.125 mV), 10 to 12 decisions (design note 79).
 - STEP_TC: at typical without mismatch, measured: the comparator runs again at 0 C and
   STEP_TC is the line through the two steps. Elsewhere it follows the bias currents: the step
   is the trim unit's current over the input pair's transconductance, and in weak inversion
@@ -87,9 +88,11 @@ fail it.
 ## Results
 Source: the model, its parameters fitted to block runs on the extracted core (reduced) with
 the other blocks' schematics; the core as design note 79 left it. Runs: the CI run of
-2026-12-26 (commit a124383) for typ, the mismatch samples and model_core; `signoff sim
-signoff/witness_therm.toml model --corner C --samples 0` (2026-12-26, the same commit's
-tree) for slow and fast, where CI runs no model row.
+2026-12-26 (commit a124383) for typ and model_core; `signoff sim signoff/witness_therm.toml
+model --corner typ` (2026-12-26, after the mismatch samples' comparator brackets went back to
+1 and 2 mV) for the mismatch samples; `signoff sim signoff/witness_therm.toml model --corner
+C --samples 0` (2026-12-26, a124383's circuits) for slow and fast, where CI runs no model
+row.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
@@ -102,8 +105,8 @@ tree) for slow and fast, where CI runs no model row.
 | VOS_MV, STEP_MV at 95 C | -0.125, 1.344 mV | -0.125, 1.406 mV | -0.125, 1.344 mV |
 | step at 0 C (measured; the bias currents' law) | 0.844 mV (0.994) | | |
 | noise (estimate), band of an unsteady FLAG (85 / 105 C) | 216 uV rms; 0.58 / 0.67 C | 214 uV rms; 0.58 / 0.67 C | 219 uV rms; 0.58 / 0.67 C |
-| worse trip error over 10 mismatch samples (stretch row model_trip_mismatch, 8 C) | 2.997 C (sample 6; 0.374 C the best); sample 5 changes its trim code at its 105 C trip (code_flips 1) | | |
-| calibrated at 0 C, the 105 C trip moves by (10 samples) | -0.859 to +0.463 C; recal_restores = 1 in every sample | +0.009 C (nominal) | +0.015 C (nominal) |
+| worse trip error over 10 mismatch samples (stretch row model_trip_mismatch, 8 C) | 3.127 C (sample 6; 0.314 C the best), the samples' comparator bracketed to 1 and 2 mV (`signoff sim ... model --corner typ`, 2026-12-26); with the nominal run's 0.25 and 1 mV brackets (CI run of a124383) 2.997 C, and sample 5 changed its trim code at its 105 C trip (code_flips 1) | | |
+| calibrated at 0 C, the 105 C trip moves by (10 samples) | -0.560 to +0.490 C; recal_restores = 1 in every sample but 6, whose shift, 0.004 C, lies within the sweep's resolution | +0.009 C (nominal) | +0.015 C (nominal) |
 
 The model's trips lie 0.17 to 0.21 C below the ideal comparator's: the residual after the
 trim with its half unit (VOS -0.125 mV at a 1.29 mV step at 85 C leaves code 0, trs = 1, and

@@ -34,7 +34,8 @@ the row names its corners (model_trip_mismatch names none), so the bench runs 11
 that headroom the samples now take the same brackets as the run without mismatch (0.25 and
 1 mV, about 15 decisions): `signoff sim ... model --corner typ` (nominal and 10 samples,
 -j 5) took 5.2 minutes of wall time and 20.5 CPU-minutes so. model_core: about 20 s a
-corner.
+corner. Design note 79's larger core left CI no such headroom, and the samples went back to
+1 and 2 mV (10 to 12 decisions).
 
 **Left.** The comparator's offset is held over temperature in the model (measured at 95 C;
 at typical 0 C gave the same -0.125 mV), and bank A's step is taken equal to bank B's.

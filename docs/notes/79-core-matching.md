@@ -91,6 +91,10 @@ a recalibration, not a fault of the model, and the count took it for one: tb_mod
 counts a fall at the same code as the step before in `flips` (still a failure) and a fall
 where the code changed in `code_flips` (printed). The sample: flips 0, code_flips 1
 (tests/test_model_extract.py keeps its parameters as a case).
+Later, to save CI's CPU time, the mismatch samples' comparator went back to the coarser
+brackets of design note 78 (1 and 2 mV, three decisions fewer a sample): model_trip_mismatch
+3.127 C (sample 6), no sample with a code flip (`signoff sim ... model --corner typ`,
+2026-12-26).
 
 **The 50 samples** (`make trip-mismatch` at d20f25d, 2026-12-26, docs/trip-mismatch.md):
 trip sigma 1.54 / 1.44 C at the 85 / 105 C settings (budget 2 C; the aim of 1.5 C met at the
@@ -107,8 +111,10 @@ the larger full extraction made every bench dearer, the full extraction's DC ben
 tempco's three settling transients (two thirds of a full-extraction run) now run 1.5 ms
 instead of 3 (benches/tempco_grid.inc; the DC walk met them within 5.3 uV, the check's
 limit is 0.1 mV): the CI run of a124383 took 178.9 CPU-minutes and 24.3 minutes, within 180
-and 30 with little to spare. Its figures (README, datasheet): trips 84.688 / 85.953 /
+and 30 with little to spare; the run of 90ec2af (the same circuits and benches) took 181.8, over
+it, and the model's mismatch samples went back to the coarser comparator brackets of design
+note 78 (1 and 2 mV: 30 decisions fewer, some 4 CPU-minutes). The figures of a124383's run (README, datasheet): trips 84.688 / 85.953 /
 84.994 C and 104.710 / 106.067 / 105.093 C at typ / slow / fast; VREF over 0 to 125 C 0.398 /
 0.400 / 0.833 mV; loop phase margin 62.9 deg or more; VREF settled in 221 / 350 / 191 us;
 idd_analog 0.1185 uA; comp_offset at most 0.6875 mV; trip_spread 1.89 / 1.76 C over seeds 1
-to 10 (their mean lies 0.8 C above the 50 samples'); model_trip_mismatch 2.997 C.
+to 10 (their mean lies 0.8 C above the 50 samples'); model_trip_mismatch 2.997 C (3.127 C with the coarser brackets).
