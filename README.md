@@ -100,7 +100,10 @@ CI's wall time in the CI run was 24.3 minutes on 8 cores, and the CPU time of al
 of 30 minutes and the 180 CPU-minutes a 2-core machine allows, with little to spare: the
 core's doubled instance counts (design note 79) made every bench that holds it dearer, and
 the CI run of 6a19476 took 25.4 and 187.3 before tempco's settling transients were cut from
-3 to 1.5 ms (the run of 1c6b385, the core before: 20.9 and 154.8). Where the time goes:
+3 to 1.5 ms (the run of 1c6b385, the core before: 20.9 and 154.8). The runs after it on the
+same circuits took 181.8 (90ec2af) and 189.4 CPU-minutes (cdd753c, the model's mismatch
+samples with three decisions fewer), 24.6 and 25.6 minutes: over the 180 budget, unmet and
+pending (ci-time). Where the time goes:
 design notes 71, 74, 76, 78 and 79.
 
 ## Layout
