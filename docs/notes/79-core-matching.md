@@ -118,3 +118,12 @@ note 78 (1 and 2 mV: 30 decisions fewer, some 4 CPU-minutes). The figures of a12
 0.400 / 0.833 mV; loop phase margin 62.9 deg or more; VREF settled in 221 / 350 / 191 us;
 idd_analog 0.1185 uA; comp_offset at most 0.6875 mV; trip_spread 1.89 / 1.76 C over seeds 1
 to 10 (their mean lies 0.8 C above the 50 samples'); model_trip_mismatch 2.997 C (3.127 C with the coarser brackets).
+
+**CI's CPU time, left over budget.** The CI runs of cdd753c (the model's samples with three
+decisions fewer) took 189.4 CPU-minutes and 25.6 minutes, where 90ec2af had taken 181.8 and
+a124383 178.9 on the same circuits: the figure moves by several per cent from run to run on
+this machine, and the larger core sits at the budget's edge. Listed as pending (ci-time).
+Not tried yet: a shorter settling run in the offset bench (1.5 ms; VREF's slow tail at slow
+makes it a risk), fewer concurrent jobs a configuration (CI starts four configurations of 8
+jobs each on 8 cores), the kick bench's idle run on a coarser step.
+
