@@ -14,7 +14,8 @@
 //    rises with temperature once); a fall where the calibration found another code counts
 //    in `code_flips`: a part whose trimmed residual sits at a half-step boundary near its
 //    trip takes one code or the next as the temperature moves, and its trip moves by up to
-//    a step between them (as the circuit's does when it recalibrates).
+//    a step between them (as the circuit's does when it recalibrates). FLAG must be 1 again
+//    at the window's hot end, or the bench fails.
 // 2. The same sweep on a second copy of the IP whose comparator has the noise estimate
 //    (a seeded normal draw a decision): noise_band_c is the width of the band where its
 //    FLAG is not yet steady (last temperature with FLAG = 0 less the first with FLAG = 1;
@@ -114,6 +115,12 @@ module tb_model;
     end
     if (!seen1) begin
       $display("model_failed: FLAG never rose in %.2f to %.2f C (SEL %0d)", lo, hi, s);
+      $fatal(1);
+    end
+    // a fall at a changed code moves the trip by a step at most, well inside the window:
+    // FLAG must be up again at its hot end
+    if (prev !== 1'b1) begin
+      $display("model_failed: FLAG low at the window's hot end, %.2f C (SEL %0d)", hi, s);
       $fatal(1);
     end
     band = last0 - first1;

@@ -65,8 +65,8 @@ Each run includes the corner's models with the sample's seed ($SIGNOFF_HEADER) a
    temperature (as the transistor trip bench does), READY, two trip decisions, FLAG. The trip
    is the middle of the first step where FLAG goes from 0 to 1; FLAG falling again above it
    at the trim code of the step before (`flips`: at a fixed trim the decision rises once)
-   fails the bench. A fall where the calibration took another code (`code_flips`, printed)
-   is the part's own: a trimmed residual at a half-step boundary near the trip takes one
+   fails the bench, as does FLAG low at the window's hot end. A fall where the calibration
+   took another code (`code_flips`, printed) is the part's own: a trimmed residual at a half-step boundary near the trip takes one
    code below a temperature and the next above it, because the step changes with
    temperature, and the trip moves by up to a step between them. Mismatch sample 5 at typ
    (CI run of 6a19476) does this at its 105 C trip (103.467 C, one code flip); the first
