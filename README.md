@@ -84,16 +84,17 @@ table for each netlist source and the curves.
 | flow_route, flow_setup, flow_hold (0 violations; >= 0 ns) | 0 routing violations; worst setup slack 29998.38 ns (slow Liberty alone), worst hold slack 0.0618 ns (fast Liberty alone), 5% derate, the flow's own extraction; ORFS's `make lvs` not run: as installed for ihp-sg13g2 it checks nothing (design note 77) | flow, CI run | the controller routed by the kit's stock OpenROAD flow |
 
 At the specification's crossings (`make crossings`, docs/crossings.md, 2026-12-26, the
-extracted core before design note 79 doubled its instance counts, held start included; not
-rerun on the present core) every bench ran and met its rows at fast, 125 C and
-2.0 V (trips 85.829 and 104.39 C), and at both passives-against-HBTs crossings but for the
-trip: at res bcs with hbt wcs it misses at both settings (91.987 and 111.16 C, errors 6.99 and
-6.16 C), at res wcs with hbt bcs at the 105 C setting (98.407 C, error 6.59 C; 80.416 C at 85
-C). VBE1 is absolute, so rhigh's corner (through IC = dVBE / RD) and the HBT's IS corner each
-move the trip by about 3 C and add; at the 105 C setting the two crossings lie 12.75 C apart,
-so no centring holds both within 6 C (design review R8 in docs/review.md: the analysis and
-the attempts). The miss is pending. The held start settled within 427 us at every crossing
-(row 500 us).
+extracted core before design note 79 doubled its instance counts, held start included) every
+bench ran and met its rows at fast, 125 C and 2.0 V (trips 85.829 and 104.39 C), and at both
+passives-against-HBTs crossings but for the trip: at res bcs with hbt wcs it misses at both
+settings (91.987 and 111.16 C, errors 6.99 and 6.16 C), at res wcs with hbt bcs at the 105 C
+setting (98.407 C, error 6.59 C; 80.416 C at 85 C). VBE1 is absolute, so rhigh's corner
+(through IC = dVBE / RD) and the HBT's IS corner each move the trip by about 3 C and add; at
+the 105 C setting the two crossings lie 12.75 C apart, so no centring holds both within 6 C
+(design review R8 in docs/review.md: the analysis and the attempts). The miss is pending.
+The held start settled within 427 us at every crossing (row 500 us). The present core fails
+the trip at res bcs with hbt wcs too, at both settings; the figures are those of the core
+before design note 79.
 
 CI's wall time in the CI run was 24.3 minutes on 8 cores, and the CPU time of all that ran
 178.9 minutes (`.ci/run` prints both, and each part's time), within the specification's aim

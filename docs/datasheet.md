@@ -76,8 +76,10 @@ left it: Q1 16 x Nx=1, Q2 32 x Nx=4, the string re-centred with two trim units.
 At the crossings of the passives against the HBTs the trip missed 6 C at three of four
 points on the core before design note 79 (91.987 / 111.16 C at res bcs with hbt wcs,
 98.407 C at res wcs with hbt bcs at the 105 C setting; `make crossings`, 2026-12-26,
-docs/crossings.md; not rerun on the present core): VBE1 is absolute, and rhigh's
-and the HBT's corners each move it by about 3 C (design review R8; pending crossings).
+docs/crossings.md): VBE1 is absolute, and rhigh's and the HBT's corners each move it
+by about 3 C (design review R8; pending crossings). The present core fails the trip at res
+bcs with hbt wcs too, at both settings; the figures are those of the core before design
+note 79.
 
 ## Results: schematic
 
@@ -152,6 +154,7 @@ bg_core as drawn (layout/bg_core.py from the kit's KLayout PCells): 215.5 x 200.
 ## Limits of this release
 
 UNMET or open (signoff/pending): the 1.2 V current (80 nA against 50); the trip at the
-passives-against-HBTs crossings (not rerun on the present core); VREF's overshoot at
-power-up; the trim's bias settling in the cold before the search's top bits; the leakage
-compensation is an NMOS replica mirror, not the specification's PMOS one.
+passives-against-HBTs crossings (the present core fails it at res bcs with hbt wcs too, at
+both settings; the figures under Results are those of the core before design note 79);
+VREF's overshoot at power-up; the trim's bias settling in the cold before the search's top
+bits; the leakage compensation is an NMOS replica mirror, not the specification's PMOS one.

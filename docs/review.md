@@ -16,7 +16,7 @@ signoff/CONFIG.toml BENCH --corner C` on 2026-12-25, one bench at one corner.
 | R5 | comparator polarity through ls_dn | cmp = 1 means v(inp) > v(inn); ls_dn non-inverting | offset (known offsets of each sign), trip | offset bench: the residual search's two end decisions (+-1 mV, widened to +-10 mV when the residual is outside) decide 1 and 0 at every corner run; trip: FLAG = 1 above the trip at every corner |
 | R6 | the trim budget | PTAT step, half-unit switched in after the search (calb), recalibration every 2^14 cycles | offset at typ, slow, fast over 10 mismatch samples; model run calibrated at 0 C and decided at 105 C | offset (CI run of 2026-12-25 (ebfa970)): worst 0.313 / 0.688 / 0.813 mV after trim over 10 samples (typ / slow / fast), met; the step from the raw offset, the residual and the code (step_trim_mv); the direct step is measured in the planted case only since note 71 (it was 0.90-1.30 / 0.80-1.20 / 1.28-1.66 mV over the samples, outside the 0.9-1.35 mV window at slow and fast: note 25). The model (model/extract.py, docs/model.md; `signoff sim ... model`, 2026-12-26, extracted core): the step at typical 0.844 mV at 0 C and 1.344 mV at 95 C (x1.59, more than the review's x1.46 over 0 to 125 C); calibrated at 0 C and decided at the 105 C setting, the trip moves by -0.91 to +0.59 C over 10 mismatch samples (0.003 C without mismatch, where the code is 0), and the periodic recalibration restores FLAG in every sample (recal_restores = 1) |
 | R7 | VCE worst at the cold end of the fast corner | M3/M4 sized for VSG 0.65-1.05 V | tempco (vce_max_v, vbc_fwd_v) at every corner | vce_max 0.950 / 0.715 / 1.179 V, vbc_fwd -0.384 / -0.146 / -0.612 V: met at every corner |
-| R8 | resistor and HBT corners add at their crossing | nominal trip centred | trip at res bcs/hbt wcs and res wcs/hbt bcs (`make crossings`, docs/crossings.md); tempco at each corner alone to split the shares | make crossings of 2026-12-26 on the extracted core (reduced form; design note 76): trips 91.987 / 111.16 C at res bcs with hbt wcs (errors +6.99 and +6.16 C: missed), 80.416 / 98.407 C at res wcs with hbt bcs (-4.58, met, and -6.59 C: missed); spans 11.57 C at the 85 C setting and 12.75 C at 105 C. Analysis (tempco's DC crossings, session runs of 2026-12-25 in a scratch copy of the crossings configuration with one corner changed at a time): the trip is where I6 RT = VBE1; I6 RT is a ratio of like resistors times VT ln 8 and moves by under 0.1 mV, but VBE1 is absolute: rhigh's sheet resistance moves IC = dVBE / RD by 1.33x (bcs) and 0.80x (wcs), so VBE1 by +9.2 / +9.7 mV at 85 / 105 C (VT ln(1360/1020) predicts 8.9 / 9.4 mV), +3.05 / +3.38 C at bcs and -2.32 / -2.57 C at wcs; the HBT corner moves IS (hbt wcs: VBE1 +9.5 / +10.1 mV), +3.51 / +3.85 C at wcs and -2.60 / -2.85 C at bcs; the two shares add within 0.07 C. Attempts, by arithmetic on those runs (one unit of RT1 moves the 105 C tap by 6.99 mV, one of RT2 the 85 C tap by 6.60 mV; slopes 2.82 to 3.06 mV/C): (1) re-centring the 105 C tap cannot hold both crossings within 6 C, since their span, 12.75 C, is wider than the 12 C window (best: +-6.38 C); (2) the 85 C tap would need 0.44 to 0.66 of a unit of RT2 (27 to 40 um more), which breaks the equal-unit string, and one whole unit moves the res wcs trip to about 78.3 C (-6.7 C); (3) the slopes differ too little between the crossings (2.82 and 2.91 mV/C at 105 C) to close the span: 0.08 C a unit of RT1, so 0.75 C would take about 9 units and move both trips by about 23 C. Open and listed with these figures (pending: crossings); a reference whose comparison does not rest on VBE1's absolute value is a change of the architecture |
+| R8 | resistor and HBT corners add at their crossing | nominal trip centred | trip at res bcs/hbt wcs and res wcs/hbt bcs (`make crossings`, docs/crossings.md); tempco at each corner alone to split the shares | make crossings of 2026-12-26 on the extracted core before design note 79 (reduced form; design note 76): trips 91.987 / 111.16 C at res bcs with hbt wcs (errors +6.99 and +6.16 C: missed), 80.416 / 98.407 C at res wcs with hbt bcs (-4.58, met, and -6.59 C: missed); spans 11.57 C at the 85 C setting and 12.75 C at 105 C. Analysis (tempco's DC crossings, session runs of 2026-12-25 in a scratch copy of the crossings configuration with one corner changed at a time): the trip is where I6 RT = VBE1; I6 RT is a ratio of like resistors times VT ln 8 and moves by under 0.1 mV, but VBE1 is absolute: rhigh's sheet resistance moves IC = dVBE / RD by 1.33x (bcs) and 0.80x (wcs), so VBE1 by +9.2 / +9.7 mV at 85 / 105 C (VT ln(1360/1020) predicts 8.9 / 9.4 mV), +3.05 / +3.38 C at bcs and -2.32 / -2.57 C at wcs; the HBT corner moves IS (hbt wcs: VBE1 +9.5 / +10.1 mV), +3.51 / +3.85 C at wcs and -2.60 / -2.85 C at bcs; the two shares add within 0.07 C. Attempts, by arithmetic on those runs (one unit of RT1 moves the 105 C tap by 6.99 mV, one of RT2 the 85 C tap by 6.60 mV; slopes 2.82 to 3.06 mV/C): (1) re-centring the 105 C tap cannot hold both crossings within 6 C, since their span, 12.75 C, is wider than the 12 C window (best: +-6.38 C); (2) the 85 C tap would need 0.44 to 0.66 of a unit of RT2 (27 to 40 um more), which breaks the equal-unit string, and one whole unit moves the res wcs trip to about 78.3 C (-6.7 C); (3) the slopes differ too little between the crossings (2.82 and 2.91 mV/C at 105 C) to close the span: 0.08 C a unit of RT1, so 0.75 C would take about 9 units and move both trips by about 23 C. Open and listed with these figures (pending: crossings); the present core fails the trip at res bcs with hbt wcs too, at both settings; a reference whose comparison does not rest on VBE1's absolute value is a change of the architecture |
 | R9 | no tail current, no decision | vld (XOR ahead of the latch) through ls_dn; FLAG and READY low until a calibration with every decision valid | a planted fault with the start-up disabled; trip fails a run whose READY never rises | the trip bench fails any run whose READY never rises or whose decisions after READY change back and forth (tests/test_trip_search.py; note 63). The planted start-up fault (witness_therm_cases, fault startup_pull_gate_off: MS5's gate drawn on vss) fails the row held_start_settle: the held-start bench releases the core from its zero-current state with the supply up (note 69); CI run of 2026-12-25 (ebfa970): faults 1 of 1 caught; the real circuit 311.8 / 332 / 172 us (row: at most 500), the faulted one stays off at typ and slow and starts by leakage after 1.4 ms at fast (1000 us, the run's length, at all three corners; note 69's runs); CI run of 6bfbd33: caught again, the real circuit 309.2 / 335.0 / 172.2 us |
 | R10 | the trip bisection overruns CI | DC prediction, then full runs in parallel to a 0.2 C bracket | CI wall time printed by .ci/run | CI run of 2026-12-25 (ebfa970): every corner's trip bracketed to 0.2 C in one round of two whole-circuit runs a setting, placed from a two-point DC prediction (notes 62, 71); CI took 18.2 minutes of wall time and 131.5 CPU-minutes, printed by .ci/run; the CI run of 6bfbd33 the same in one round (24.5 minutes, 178.5 CPU-minutes in all). make trip-full is not written yet (pending: trip-full) |
 | R11 | taps connected during calibration | one-hot en85, en105, both off during cal | startup bench (the controller's cal state), RTL bench | RTL bench: en85 and en105 one-hot and both 0 while cal = 1, checked every cycle; met |
