@@ -93,8 +93,7 @@ setting (98.407 C, error 6.59 C; 80.416 C at 85 C). VBE1 is absolute, so rhigh's
 the 105 C setting the two crossings lie 12.75 C apart, so no centring holds both within 6 C
 (design review R8 in docs/review.md: the analysis and the attempts). The miss is pending.
 The held start settled within 427 us at every crossing (row 500 us). The present core fails
-the trip at res bcs with hbt wcs too, at both settings; the figures are those of the core
-before design note 79.
+the trip at res bcs with hbt wcs too, at both settings.
 
 CI's wall time in the CI run was 24.3 minutes on 8 cores, and the CPU time of all that ran
 178.9 minutes (`.ci/run` prints both, and each part's time), within the specification's aim

@@ -78,8 +78,7 @@ points on the core before design note 79 (91.987 / 111.16 C at res bcs with hbt 
 98.407 C at res wcs with hbt bcs at the 105 C setting; `make crossings`, 2026-12-26,
 docs/crossings.md): VBE1 is absolute, and rhigh's and the HBT's corners each move it
 by about 3 C (design review R8; pending crossings). The present core fails the trip at res
-bcs with hbt wcs too, at both settings; the figures are those of the core before design
-note 79.
+bcs with hbt wcs too, at both settings.
 
 ## Results: schematic
 
